@@ -1,0 +1,37 @@
+BUILD := build
+
+.PHONY: all sequencer test pulse signoff check clean
+
+all: sequencer
+
+sequencer: $(BUILD)/rtl/wake_sequencer.vvp
+
+# the sequencer for ngspice's d_cosim, in Icarus
+$(BUILD)/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# kit devices only in the blocks, then the measurement tests
+test: all
+	tclsh tests/devices.tcl
+	! tclsh tests/devices.tcl tests/cases/devices_ideal.spice > /dev/null
+	tclsh tests/run.tcl
+
+# the channel's main pulse bench at typical
+pulse: all
+	signoff sim signoff/arbpulse.toml pulse --corner tt --samples 0
+
+# every configuration, whole, then the open items
+signoff: all
+	status=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,39 @@
+* arbpulse power bench
+.include fixture.spice
+.include sequencer.spice
+.include ../ip/arbpulse.spice
+
+.param cdet=100p
+
+* Icarus keeps its time across a reset, so the four settings are cycles of 8 us in one transient:
+* awake for 4 us from 0.11 us, then asleep; mode and gain change late in each sleep
+vwake wake_source 0 pwl(0 0 0.11u 0 0.111u {dvdd} 4.11u {dvdd} 4.111u 0
++ 8.11u 0 8.111u {dvdd} 12.11u {dvdd} 12.111u 0 16.11u 0 16.111u {dvdd} 20.11u {dvdd} 20.111u 0
++ 24.11u 0 24.111u {dvdd} 28.11u {dvdd} 28.111u 0)
+vmode mode_in 0 pwl(0 {dvdd} 15.9u {dvdd} 15.91u 0)
+vgain gain_in 0 pwl(0 0 7.9u 0 7.91u {dvdd} 15.9u {dvdd} 15.91u 0 23.9u 0 23.91u {dvdd})
+
+xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse
+
+.control
+save v(ready) v(avdd_source) v(dvdd) i(vsupply) i(vlogic)
+tran 2n 31.8u 0 10n
+foreach cycle 0 1 2 3
+  let start = 0.11u + $cycle*8u
+  let stop = start + 4u
+  meas tran ready_time when v(ready)=0.5 rise=1 from=$&start to=$&stop
+  let active_from = ready_time + 0.5u
+  let active_to = ready_time + 1u
+  let sleep_from = start + 5.5u
+  let sleep_to = start + 7.5u
+  meas tran avdd_active avg i(vsupply) from=$&active_from to=$&active_to
+  meas tran dvdd_active avg i(vlogic) from=$&active_from to=$&active_to
+  meas tran avdd_volts avg v(avdd_source) from=$&active_from to=$&active_to
+  meas tran dvdd_volts avg v(dvdd) from=$&active_from to=$&active_to
+  meas tran avdd_sleep avg i(vsupply) from=$&sleep_from to=$&sleep_to
+  meas tran dvdd_sleep avg i(vlogic) from=$&sleep_from to=$&sleep_to
+  let active_mw = -(avdd_volts*avdd_active + dvdd_volts*dvdd_active)*1e3
+  let sleep_ua = -(avdd_sleep + dvdd_sleep)*1e6
+  print active_mw sleep_ua
+end
+.endc

@@ -1,0 +1,192 @@
+.subckt core IN FB PZ AVDD AVSS IBIAS EN EN_B PRE PRE_B RST RST_B MODE MODE_B
+
+* input transistor
+* 8000 um at 3.5 mA: gm 43 to 50 mS over the corners, 10 um fingers for low excess noise
+xin1 inputdrain IN AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=1 m=100 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xin2 inputdrain IN AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=1 m=100 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xin3 inputdrain IN AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=1 m=100 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xin4 inputdrain IN AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=1 m=100 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xin5 inputdrain IN AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=1 m=100 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xin6 inputdrain IN AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=1 m=100 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xin7 inputdrain IN AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=1 m=100 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xin8 inputdrain IN AVDD AVDD sg13_hv_pmos w=10u l=0.45u ng=1 m=100 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* input cascode
+* 2000 um: low impedance at the input drain, input ro kept off the fold node
+xincasc1 fold pcin inputdrain AVDD sg13_hv_pmos w=10u l=0.45u ng=1 m=100 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xincasc2 fold pcin inputdrain AVDD sg13_hv_pmos w=10u l=0.45u ng=1 m=100 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* folding sink
+* 72 units, 36 times the sink reference: 3.77 mA
+xsink fold nsink sinksrc AVSS sg13_hv_nmos w=8u l=0.45u ng=1 m=72 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 207 ohm: sink noise near 4kT/R, 7 % of the input's
+xrsink sinksrc AVSS AVSS rppd w=10u l=7.7u b=0
+
+* fold cascode and load
+* 200 um in moderate inversion: fold pole above the physics crossover
+xcasc fc ncasc fold AVSS sg13_hv_nmos w=200u l=0.45u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u
+* 400 um: saturated in the 0.55 V between FC and AVDD at ff_hot
+xlcasc fc pcasc load AVDD sg13_hv_pmos w=400u l=0.45u ng=40 m=1 as=79p ad=76p ps=435.8u pd=415.2u
+* 5 units, 0.26 mA: strong inversion keeps its gm and noise low
+xload load pgate AVDD AVDD sg13_hv_pmos w=80u l=1u ng=8 m=5 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+
+* follower
+* 100 um at 1 mA, the density of the reference replica
+xfol AVDD fc drv AVSS sg13_hv_nmos w=10u l=0.45u ng=1 m=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 20 units of the reference diode: 1 mA
+xfolsink drv IBIAS AVSS AVSS sg13_hv_nmos w=20u l=2u ng=2 m=20 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+* feedback capacitor
+xcf1 FB fc cap_cmim w=18.2u l=18.2u
+xcf2 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf3 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf4 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf5 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf6 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf7 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf8 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf9 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf10 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf11 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf12 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf13 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf14 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf15 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf16 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf17 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf18 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf19 cfgroup fc cap_cmim w=18.2u l=18.2u
+xcf20 cfgroup fc cap_cmim w=18.2u l=18.2u
+* 200 um: about 50 ohm at ss_cold for the 0.6 mA shower current
+xcfswitch cfgroup MODE_B FB AVDD sg13_hv_pmos w=200u l=0.45u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u
+* 1 um: ties the idle units to FC in test mode
+xcfidle cfgroup MODE fc AVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* feedback resistor
+* 0.5 um wide units: the string's capacitance to substrate is a quarter of a 1 um string's, so the test-mode
+* feedback stays a resistor well past the shaping band and the pole-zero match holds
+xrf1 fc rftap AVSS rppd w=0.5u l=48.96u b=0
+xrf2 rftap rf2 AVSS rppd w=0.5u l=48.96u b=0
+xrf3 rf2 rf3 AVSS rppd w=0.5u l=48.96u b=0
+xrf4 rf3 rf4 AVSS rppd w=0.5u l=48.96u b=0
+xrf5 rf4 rf5 AVSS rppd w=0.5u l=48.96u b=0
+xrf6 rf5 rf6 AVSS rppd w=0.5u l=48.96u b=0
+xrf7 rf6 rf7 AVSS rppd w=0.5u l=48.96u b=0
+xrf8 rf7 rf8 AVSS rppd w=0.5u l=48.96u b=0
+xrf9 rf8 rf9 AVSS rppd w=0.5u l=48.96u b=0
+xrf10 rf9 rf10 AVSS rppd w=0.5u l=48.96u b=0
+xrf11 rf10 rf11 AVSS rppd w=0.5u l=48.96u b=0
+xrf12 rf11 rf12 AVSS rppd w=0.5u l=48.96u b=0
+xrf13 rf12 rf13 AVSS rppd w=0.5u l=48.96u b=0
+xrf14 rf13 rf14 AVSS rppd w=0.5u l=48.96u b=0
+xrf15 rf14 rf15 AVSS rppd w=0.5u l=48.96u b=0
+xrf16 rf15 rf16 AVSS rppd w=0.5u l=48.96u b=0
+xrf17 rf16 rf17 AVSS rppd w=0.5u l=48.96u b=0
+xrf18 rf17 rf18 AVSS rppd w=0.5u l=48.96u b=0
+xrf19 rf18 rf19 AVSS rppd w=0.5u l=48.96u b=0
+xrf20 rf19 FB AVSS rppd w=0.5u l=48.96u b=0
+* 100 um: 75 ohm at tt, 0.3 % of the physics unit
+xrfswitch rftap MODE_B FB AVDD sg13_hv_pmos w=100u l=0.45u ng=10 m=1 as=22p ad=19p ps=124.4u pd=103.8u
+
+* physics compensation
+* 12 pF on FC in physics mode only: a feedback factor near 1/4 puts the crossover close to the fold pole, and
+* the slower physics rise then matches the test-mode rise, so one shaping nominal serves both modes
+xccomp comp fc cap_cmim w=89.4u l=89.4u
+* 60 um: its resistance with 12 pF stays above the physics crossover
+xcompswitch comp MODE_B AVDD AVDD sg13_hv_pmos w=60u l=0.45u ng=6 m=1 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+* 1 um: shorts the idle capacitor in test mode
+xcompidle comp MODE fc AVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* precharge, reset and clamp
+* 20 um: pulls a 120 pF pad down from AVDD within 0.5 us
+xpre fc PRE_B FB AVDD sg13_hv_pmos w=20u l=0.45u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* 1 um: small charge at release
+xrst fc RST_B FB AVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* half size: takes back the reset switch's channel charge on the pad side
+xrstdummy FB RST FB AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 4 um: holds FC, and through PRE and RST the pad, at AVDD in sleep
+xclamp fc EN AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* pole-zero network
+xrpz drv PZ AVSS rppd w=0.5u l=48.96u b=0
+xcpz1 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz2 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz3 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz4 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz5 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz6 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz7 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz8 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz9 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz10 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz11 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz12 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz13 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz14 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz15 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz16 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz17 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz18 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz19 PZ drv cap_cmim w=18.2u l=18.2u
+xcpz20 PZ drv cap_cmim w=18.2u l=18.2u
+
+* reference diode and mirrors
+* 50 uA unit
+xref IBIAS IBIAS AVSS AVSS sg13_hv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xrefp pbias IBIAS AVSS AVSS sg13_hv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* half unit
+xrefc pcascref IBIAS AVSS AVSS sg13_hv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefi pcin IBIAS AVSS AVSS sg13_hv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 50 uA unit of the load
+xpdiode pbias pbias AVDD AVDD sg13_hv_pmos w=80u l=1u ng=8 m=1 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+xpsink nsinkref pbias AVDD AVDD sg13_hv_pmos w=80u l=1u ng=8 m=2 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+xpcasc ncasc pgate AVDD AVDD sg13_hv_pmos w=80u l=1u ng=8 m=1 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+
+* sink reference
+* two sink units at 0.1 mA, degenerated by 36 times the sink resistor
+xsinkref nsinkref nsinkref sinkrefsrc AVSS sg13_hv_nmos w=8u l=0.45u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrsinkref sinkrefsrc AVSS AVSS rppd w=1u l=29.2u b=0
+
+* cascode gates
+* 4 um over the sink drop copy: 0.4 V across the sink
+xncasc ncasc ncasc ncascsrc AVSS sg13_hv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrncasc ncascsrc AVSS AVSS rppd w=1u l=59u b=0
+xcfncasc ncasc AVSS cap_cmim w=51.6u l=51.6u
+* 6 um: 0.25 V across the input transistor
+xpcin pcin pcin AVDD AVDD sg13_hv_pmos w=6u l=1u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xcfpcin pcin AVDD cap_cmim w=57.7u l=57.7u
+* 8 um: 0.27 V across the load
+xpcascref pcascref pcascref AVDD AVDD sg13_hv_pmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* bias filters
+* filter the sink, load and load cascode gates at 35 to 75 kHz, because their noise adds straight to the input current
+* each filter is bypassed while RST is high, so that the bias settles during reset and holds when reset opens
+xrfsink nsinkref nsink AVSS rhigh w=0.5u l=300u b=0
+xcfsink nsink AVSS cap_cmim w=57.7u l=57.7u
+xbysink nsinkref RST nsink AVSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbysinkp nsinkref RST_B nsink AVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrfload pbias pgate AVDD rhigh w=0.5u l=300u b=0
+xcfload pgate AVDD cap_cmim w=40u l=40u
+xbyload pbias RST_B pgate AVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrfpcasc pcascref pcasc AVDD rhigh w=0.5u l=300u b=0
+xcfpcasc pcasc AVDD cap_cmim w=40u l=40u
+xbypcasc pcascref RST_B pcasc AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* sleep pulls
+xoffref IBIAS EN_B AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xoffsink nsinkref EN_B AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xoffncasc ncasc EN_B AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xoffpbias pbias EN AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xoffpcin pcin EN AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xoffpcasc pcascref EN AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire loads
+xwin IN AVSS cparasitic c=60f
+xwfb FB AVSS cparasitic c=40f
+xwdrain inputdrain AVSS cparasitic c=60f
+xwfold fold AVSS cparasitic c=40f
+xwfc fc AVSS cparasitic c=40f
+xwdrv drv AVSS cparasitic c=30f
+xwpz PZ AVSS cparasitic c=30f
+
+.ends core

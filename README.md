@@ -1,0 +1,107 @@
+# arbpulse
+
+arbpulse is a power-pulsed charge-sensitive readout channel for one DC-coupled silicon pad of 20 to 120 pF
+in a luminosity calorimeter. It is built at transistor level in IHP SG13G2 with sg13_hv MOS at AVDD = 3.0 to
+3.6 V and -20 to 85 C. A folded-cascode charge amplifier with a switched feedback capacitor feeds a
+pole-zero network, a first-order CR-RC shaper and a buffer that drives the 2 pF sampling capacitor of a
+later ADC. Pole-zero cancellation takes the preamplifier's Rf·Cf tail out of the pulse, so the baseline
+returns with the shaper's own time constants. That is what lets the bias be switched off between bunch
+trains and the channel wake within 3 us.
+
+```
+         +---------------------------- core ----------------------------+
+  pad    |  folded cascode --FC--> NMOS follower --DRV--> Rpz || Cpz     |--PZ--+
+ --o-----+-IN  (8000 um PMOS)                                            |      |
+   |     |  FB--Cf, Rf switched by MODE, precharge, reset, sleep clamp   |      |
+  Cdet   +---------------------------------------------------------------+      |
+                                                                                v
+         +--------------------- shaper ---------------------+  SOUT  +-- buffer --+  OUT
+         |  Ri -> SUM, inverting OTA at VREF, Rs || Cs      |------->| OTA       |--+--> 2 pF
+         |  switched by GAIN, reset, sleep clamp            |        | follower  |
+         +--------------------------------------------------+        +-----------+
+
+  bias: constant-gm reference, mirrors, VREF replica     levelshift x5: ENABLE PRECHARGE RESET MODE GAIN
+  wake sequencer (SystemVerilog): CLK, RST_N, WAKE in; ENABLE, PRECHARGE, RESET, READY out
+```
+
+## Results
+
+Every figure below is from the schematic (kit devices with junction areas and estimated wire loads), from
+`signoff run signoff/arbpulse.toml` as `make check` ran it on 2026-12-20 (bench named in the table), worst
+case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 85 C,
+passives bcs) and the conditions of each row. No layout is drawn yet, and no figure comes from the model.
+
+| Row | Limit | Worst figure | Bench |
+|---|---|---|---|
+| main_gain_typical | 120 to 147 mV | 132.4 mV at tt | pulse |
+| main_gain_corners | 107 to 160 mV | 119.5 mV (ss_cold) to 147.4 mV (ff_hot) | pulse |
+| enc_test | at most 0.6 fC | 0.460 fC (ss_cold at 85 C) | noise |
+| enc_test_stretch (stretch) | at most 0.4 fC | 0.410 fC at tt, missed | noise |
+| peaking_physics | 40 to 60 ns | 40.75 ns (ff_hot) to 58.75 ns (ss_cold) | pulse |
+| peaking_test | 40 to 60 ns | 41.25 ns (ff_hot) to 59.25 ns (ss_cold) | pulse |
+| nonlinearity_physics | at most 1 % | 0.118 % (ss_cold) | linearity |
+| residual_physics | at most 8 % | 1.92 % (ss_cold, 120 pF) | pulse |
+| residual_test | at most 8 % | 2.46 % (ss_cold, 120 pF) | pulse |
+| residual_physics_mismatch | at most 8 % | 0.70 % (worst of 30 samples at tt) | pulse |
+| residual_test_mismatch | at most 8 % | 0.87 % (worst of 30 samples at tt) | pulse |
+| wake_physics, wake_test | at most 3 us | 2.393 us, set by READY | wake |
+| wake stretch rows (stretch) | at most 1 us | 2.393 us, missed | wake |
+| active_power | at most 32 mW | 23.2 mW at tt | power |
+| sleep_current | at most 10 uA | 0.077 uA (ss_cold) | power |
+| preamp_stability_test | at least 45 deg | 71.5 deg (ss_cold, 20 pF) | loop |
+| preamp_stability_physics | at least 45 deg | 83.5 deg (ff_hot, 20 pF) | loop |
+| shaper_stability | at least 45 deg | 71.3 deg (ff_hot) | loop |
+| buffer_stability | at least 45 deg | 64.9 deg (ff_hot) | loop |
+| bias_startup | at most 500 ns | 186 ns (ss_cold) | startup |
+| model_peak, sequencer and flow rows | | not built yet | |
+| ready_settled (project) | 0 | 0 | wake |
+| double_shower (project) | at most 2 % | 0.43 % (ss_cold) | pulse |
+| preamp_gain (project) | at least 80 dB | 74.7 dB (ff_hot), missed | loop |
+
+Open rows and parts not built yet are listed, with their reasons, in `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| IN | input | analog | pad; positive charge, 10 nA leakage into the node |
+| OUT | output | analog | to the sampling capacitor; the pulse rises from the baseline, and OUT is held at AVSS in sleep |
+| AVDD, AVSS | supply | 3.0 to 3.6 V | analog |
+| DVDD | supply | 1.08 to 1.32 V | low side of the level shifters |
+| ENABLE | input | DVDD logic | 1: bias on, clamps open |
+| PRECHARGE | input | DVDD logic | 1: wide switch from FC to IN closed |
+| RESET | input | DVDD logic | 1: Cf, Rs and Cs shorted |
+| MODE | input | DVDD logic | 1: physics (Cf 10 pF, full scale 6 pC), 0: test (Cf 0.5 pF, 300 fC) |
+| GAIN | input | DVDD logic | 1: shaper gain doubled |
+
+The wake sequencer (`rtl/wake_sequencer.sv`) raises ENABLE one clock after WAKE, opens PRECHARGE at 24
+clocks, RESET at 48 and raises READY at 96 (2.4 us at 40 MHz). The counts are parameters, and RST_N is an
+asynchronous active-low reset.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `ip/` | one subcircuit a file: `core`, `shaper`, `buffer`, `bias`, `levelshift`, and the channel top `arbpulse` |
+| `rtl/` | the wake sequencer |
+| `benches/` | the ngspice benches: pulse, linearity, noise, wake, power, loop, startup |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | measurement tests on behavioural stand-ins (`tests/cases`), planted faults (`tests/faults`) |
+| `doc/` | the design review table and the design failures |
+
+## Tools
+
+The project needs:
+
+- `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` is a sign-off;
+  `SIGNOFF OPEN` means that every failure is on the list of open items.
+- ngspice 45 with OSDI and XSPICE d_cosim (Icarus), Icarus Verilog 13, Tcl 8.6 and GNU make.
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+
+Run the channel's main pulse bench at typical and print its figures:
+
+    make pulse
+
+Run the tests, as CI does (build, measurement tests, `signoff run` on each configuration, open items):
+
+    make check
