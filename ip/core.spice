@@ -37,6 +37,7 @@ xfol AVDD fc drv AVSS sg13_hv_nmos w=10u l=0.45u ng=1 m=10 as=3.4p ad=3.4p ps=20
 xfolsink drv IBIAS AVSS AVSS sg13_hv_nmos w=20u l=2u ng=2 m=20 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * feedback capacitor
+* 18.2 um squares of 0.5 pF, the unit that Cpz shares, so Rf*Cf = Rpz*Cpz holds by count in both modes
 xcf1 FB fc cap_cmim w=18.2u l=18.2u
 xcf2 cfgroup fc cap_cmim w=18.2u l=18.2u
 xcf3 cfgroup fc cap_cmim w=18.2u l=18.2u
@@ -108,6 +109,7 @@ xrstdummy FB RST FB AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p 
 xclamp fc EN AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * pole-zero network
+* one Rf unit and twenty Cf units: 250 ns, the physics Rf*Cf and the test Rf*Cf alike
 xrpz drv PZ AVSS rppd w=0.5u l=48.96u b=0
 xcpz1 PZ drv cap_cmim w=18.2u l=18.2u
 xcpz2 PZ drv cap_cmim w=18.2u l=18.2u
@@ -173,6 +175,7 @@ xcfpcasc pcasc AVDD cap_cmim w=40u l=40u
 xbypcasc pcascref RST_B pcasc AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * sleep pulls
+* 2 um: they only hold nodes whose currents are off
 xoffref IBIAS EN_B AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xoffsink nsinkref EN_B AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xoffncasc ncasc EN_B AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -181,6 +184,7 @@ xoffpcin pcin EN AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p 
 xoffpcasc pcascref EN AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire loads
+* estimated from the planned floorplan, 0.2 fF/um of routed metal
 xwin IN AVSS cparasitic c=60f
 xwfb FB AVSS cparasitic c=40f
 xwdrain inputdrain AVSS cparasitic c=60f

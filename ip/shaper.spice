@@ -1,6 +1,8 @@
 .subckt shaper PZ VG SUM SOUT VREF AVDD AVSS IBIAS EN EN_B RST RST_B GAIN GAIN_B
 
 * shaping network units
+* Ri with Rpz and Cpz, and Rs with Cs, make 39.1 ns each, and Rs over Ri and the follower is 4.3 for
+* 133 mV/pC at low gain
 .param ri_length=17.2u rs_unit_length=19.03u cs_unit_side=12.75u
 
 * reference and bias
@@ -84,6 +86,7 @@ xsleep_second second EN_B AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0
 xsleep_sout SOUT EN AVDD AVDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire loads
+* estimated from the planned floorplan, 0.2 fF/um of routed metal
 xwire_sum SUM AVSS cparasitic c=20f
 xwire_sout SOUT AVSS cparasitic c=30f
 xwire_pbias pbias AVSS cparasitic c=30f
