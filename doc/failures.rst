@@ -62,6 +62,9 @@ Measurement faults in the benches
 - A resistor whose value depends on ``temper`` is a behavioural element in ngspice and makes no noise. The
   resistor that stands for the pad leakage's shot noise is sized in the control block from the run's
   temperature and set with ``alter``.
+- Under the planted fault that swaps the physics Cf switch, the clipped 6 pC pulse peaked so late that the
+  double-shower measure looked past the end of a 520 ns run, and the error voided the whole run, so the
+  fault read as a crash and not as a gain miss. The single and double 6 pC runs now last 700 ns.
 - Device quantities saved before a ``reset`` are gone after it. The start-up bench saves the output
   currents after each reset.
 

@@ -86,7 +86,7 @@ xsleep_second second EN_B AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0
 xsleep_sout SOUT EN AVDD AVDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire loads
-* estimated from the planned floorplan, 0.2 fF/um of routed metal
+* rough estimates at about 0.2 fF/um of route; no layout is drawn yet
 xwire_sum SUM AVSS cparasitic c=20f
 xwire_sout SOUT AVSS cparasitic c=30f
 xwire_pbias pbias AVSS cparasitic c=30f
