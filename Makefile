@@ -1,6 +1,6 @@
 BUILD := build
 
-.PHONY: all sequencer test pulse signoff check clean
+.PHONY: all sequencer test pulse supply crossings signoff check clean
 
 all: sequencer
 
@@ -20,6 +20,18 @@ test: all
 # the channel's main pulse bench at typical
 pulse: all
 	signoff sim signoff/arbpulse.toml pulse --corner tt --samples 0
+
+# the channel's sensitivity to AVDD at typical, for the datasheet
+supply: all
+	signoff sim signoff/arbpulse.toml supply --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/supply
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc
+CROSSING_BENCHES := loop startup pulse
+
+crossings: all
+	signoff sim crossings/arbpulse.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --at cdet=20p,120p \
+		--samples 0 -j 2 --out $(BUILD)/crossings
 
 # every configuration, whole, then the open items
 signoff: all

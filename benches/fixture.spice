@@ -1,13 +1,19 @@
-* supplies, which the start-up bench ramps
+* supply, source resistance and decoupling; the start-up bench ramps the source
 .param supply_start=1 supply_ramp=1n
+.param rsource=0.1 cdecouple=100p
 vsupply avdd_source 0 pwl(0 {supply_start*vdd} {supply_ramp} {vdd})
-rsupply avdd_source avdd 1
-csupply avdd 0 10n
+rsupply avdd_source avdd_rail {rsource}
+crail avdd_rail 0 {cdecouple}
 vlogic dvdd 0 {dvdd}
 vdrive dvdd_drive 0 {dvdd}
 
-* pad
-cpad in 0 {cdet}
+* the channel's own AVDD pin
+* Supply current is read here, after the decoupling, so that the capacitor's recharge is never taken
+* for the channel's current.
+vavdd avdd_rail avdd 0
+
+* pad, returned to AVDD at the decoupling
+cpad in avdd_rail {cdet}
 ileak 0 in 10n
 
 * sampling capacitor of 2 pF

@@ -20,7 +20,15 @@ xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse
 .include awake.spice
 
 .control
-save v(out)
+* pole-zero devices of the core, read in every run for the mismatch spread of Rf Cf against Rpz Cpz
+* A device that is not found reads as zero, and its ratio is then left out, so the row that needs it fails.
+set core = xdut.xchannel.xcore
+set units = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 )
+save v(out) @n.{$core}.xrpz.nr1[r_ac]
+foreach unit $units
+  save @n.{$core}.xrf{$unit}.nr1[r_ac] @c.{$core}.xcf{$unit}.c1[capacitance] @c.{$core}.xcpz{$unit}.c1[capacitance]
+end
+
 setplot const
 compose case_physics values 1 1 1 1 1 0 0
 compose case_high values 0 1 0 1 0 0 1
@@ -80,6 +88,50 @@ while case < 7
     meas tran double_at_late find v(out) at=$late_time
     let double_shower_pct = abs(double_at_late - base - $single_height - $single_second)/$single_height*100
     print double_shower_pct
+  end
+
+  * Rf Cf over Rpz Cpz from the devices' own values before the charge, in physics and in test mode
+  if case = 0 or case = 5
+    let missing = 0
+    let rpz = 0
+    meas tran rpz avg @n.{$core}.xrpz.nr1[r_ac] from=80n to=100n
+    if rpz <= 0
+      let missing = missing + 1
+    end
+    let rf_first = 0
+    let rf_total = 0
+    let cf_first = 0
+    let cf_total = 0
+    let cpz_total = 0
+    foreach unit $units
+      let rf = 0
+      let cf = 0
+      let cpz = 0
+      meas tran rf avg @n.{$core}.xrf{$unit}.nr1[r_ac] from=80n to=100n
+      meas tran cf avg @c.{$core}.xcf{$unit}.c1[capacitance] from=80n to=100n
+      meas tran cpz avg @c.{$core}.xcpz{$unit}.c1[capacitance] from=80n to=100n
+      if rf <= 0 or cf <= 0 or cpz <= 0
+        let missing = missing + 1
+      end
+      if $unit = 1
+        let rf_first = rf
+        let cf_first = cf
+      end
+      let rf_total = rf_total + rf
+      let cf_total = cf_total + cf
+      let cpz_total = cpz_total + cpz
+    end
+    if missing > 0
+      echo "pole-zero devices of the core not found, no ratio printed"
+    else
+      if case = 0
+        let pz_ratio_physics = rf_first*cf_total/(rpz*cpz_total)
+        print pz_ratio_physics
+      else
+        let pz_ratio_test = rf_total*cf_first/(rpz*cpz_total)
+        print pz_ratio_test
+      end
+    end
   end
 
   * test mode 4 fC at both gains

@@ -1,5 +1,7 @@
 * bench clock of 40 MHz, reset and wake request through a real source impedance
-vclock clock_source 0 pulse(0 {dvdd} 0 1n 1n 11.5n 25n)
+* Each bench drives clock_source with bursts of the same 40 MHz grid that cover every wake up to READY and
+* a few clocks after each sleep request. The sequencer holds its outputs between bursts, and the clock's
+* edges would otherwise set most of the time steps of the run.
 rclock clock_source clock 50
 cclock clock 0 50f
 vrst_n rst_n_source 0 pwl(0 0 40n 0 41n {dvdd})

@@ -5,6 +5,8 @@
 #   * expect NAME VALUE TOLERANCE   every line 'NAME = number' lies within TOLERANCE of VALUE; where NAME
 #                                   is expected several times, its lines are compared in order
 #   * expect-fail                   ngspice must report an error or a failed measure
+#   * expect-absent NAME            the run must succeed without a line 'NAME = number', as a measure
+#                                   that finds nothing to measure leaves its figure out
 # A case listed in tests/misses runs and prints its result but does not fail the run.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -68,15 +70,18 @@ proc values {log} {
 
 proc expectations {text} {
     set expected {}
+    set absent {}
     set fail 0
     foreach line [split $text \n] {
         if {[regexp {^\*\s*expect\s+(\w+)\s+(\S+)\s+(\S+)\s*$} $line -> name value tolerance]} {
             lappend expected [string tolower $name] $value $tolerance
         } elseif {[regexp {^\*\s*expect-fail\s*$} $line]} {
             set fail 1
+        } elseif {[regexp {^\*\s*expect-absent\s+(\w+)\s*$} $line -> name]} {
+            lappend absent [string tolower $name]
         }
     }
-    return [list $expected $fail]
+    return [list $expected $fail $absent]
 }
 
 # the case with the project's own includes read in and $ROOT filled, as the sign-off run does
@@ -107,7 +112,7 @@ proc run_case {path} {
     set status [catch {exec ngspice -b deck.sp >& log.txt} message]
     cd $root
     set log [read_file [file join $folder log.txt]]
-    lassign [expectations [read_file $path]] expected must_fail
+    lassign [expectations [read_file $path]] expected must_fail absent
     set problems [errors $log]
     if {$must_fail} {
         if {$status == 0 && [llength $problems] == 0} {
@@ -118,10 +123,15 @@ proc run_case {path} {
     if {$status != 0 || [llength $problems] > 0} {
         return [list 0 "ngspice: [lindex [concat $problems [list $message]] 0]"]
     }
-    if {[llength $expected] == 0} {
+    if {[llength $expected] == 0 && [llength $absent] == 0} {
         return [list 0 "the case states no expectation"]
     }
     set measured [values $log]
+    foreach figure $absent {
+        if {[dict exists $measured $figure]} {
+            return [list 0 "$figure = [lindex [dict get $measured $figure] 0], and it must be left out"]
+        }
+    }
     set wanted [dict create]
     foreach {figure value tolerance} $expected {
         dict lappend wanted $figure [list $value $tolerance]
@@ -143,7 +153,7 @@ proc run_case {path} {
             incr index
         }
     }
-    return [list 1 "[expr {[llength $expected] / 3}] figures as expected"]
+    return [list 1 "[expr {[llength $expected] / 3}] figures as expected, [llength $absent] left out"]
 }
 
 proc misses {} {
