@@ -1,6 +1,6 @@
 * supply, source resistance and decoupling; the start-up bench ramps the source
 .param supply_start=1 supply_ramp=1n
-.param rsource=0.1 cdecouple=100p
+.param rsource=0.1 cdecouple=1n
 vsupply avdd_source 0 pwl(0 {supply_start*vdd} {supply_ramp} {vdd})
 rsupply avdd_source avdd_rail {rsource}
 crail avdd_rail 0 {cdecouple}

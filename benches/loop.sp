@@ -4,6 +4,11 @@
 
 .param cdet=100p
 
+* KLU finds every operating point of this bench directly. With the sparse solver the awake operating point after
+* a change of mode failed at ss_cold, and the transient operating point that ngspice then falls back on did not
+* always converge, depending on the supply's decoupling.
+.options klu
+
 * asleep, test mode at low gain
 venable enable_in 0 0
 vprecharge precharge_in 0 {dvdd}

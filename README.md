@@ -66,7 +66,7 @@ Open rows and parts not built yet are listed, with their reasons, in `signoff/pe
 |---|---|---|---|
 | IN | input | analog | pad of 20 to 120 pF whose capacitance returns to AVDD at the decoupling; positive charge, 10 nA leakage into the node |
 | OUT | output | analog | to the sampling capacitor; the pulse rises from the baseline, and OUT is held at AVSS in sleep |
-| AVDD, AVSS | supply | 3.0 to 3.6 V | analog; source resistance at most 0.1 Ohm, decoupling 100 pF (on chip) to 10 uF (board) |
+| AVDD, AVSS | supply | 3.0 to 3.6 V | analog; source resistance at most 0.1 Ohm, decoupling 1 nF (on chip) to 10 uF (board) |
 | DVDD | supply | 1.08 to 1.32 V | low side of the level shifters |
 | ENABLE | input | DVDD logic | 1: bias on, clamps open |
 | PRECHARGE | input | DVDD logic | 1: wide switch from FC to IN closed |
@@ -80,9 +80,9 @@ asynchronous active-low reset.
 
 IN follows AVDD, because the input transistor's source is AVDD, so the pad must return to AVDD: returned to AVSS,
 a 120 pF pad would take 120 fC for each mV of AVDD. The OUT baseline moves 0.85 mV per mV of AVDD, and the
-0.1 Ohm bound keeps the 6.9 mA wake step under 0.7 mV of AVDD with any decoupling, from 100 pF on a die with no
-board capacitor to an ordinary 10 uF ceramic. The benches use this model (100 pF by default) and run the wake
-rows at both ends. At typical (`make supply`, schematic) 1 mV of AVDD moves OUT by 0.85 mV as a step and by
+0.1 Ohm bound keeps the 6.9 mA wake step under 0.7 mV of AVDD with any decoupling, from 1 nF on the die with no
+board capacitor to an ordinary 10 uF ceramic. The benches use this model (1 nF by default) and run the wake rows
+at both ends. At typical (`make supply`, schematic) 1 mV of AVDD moves OUT by 0.85 mV as a step and by
 0.83 mV (physics) or 0.93 mV (test) at 1 MHz, as much as 6.4 and 6.2 fC in physics mode and 0.37 and 0.35 fC in
 test mode would.
 
