@@ -23,10 +23,16 @@ vclock_sleep2 clock_sleep2 clock_sleep3 pulse(0 {dvdd} 12.05u 1n 1n 11.5n 25n 6)
 vclock_sleep3 clock_sleep3 clock_sleep4 pulse(0 {dvdd} 20.05u 1n 1n 11.5n 25n 6)
 vclock_sleep4 clock_sleep4 0 pulse(0 {dvdd} 28.05u 1n 1n 11.5n 25n 6)
 
-xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse
+xdut in out avdd avss dvdd enable precharge reset mode gain arbpulse
+
+* the channel's own AVSS pin
+* Sleep current is read here. In sleep the pad's 10 nA enters at IN and leaves through the clamp at the AVDD
+* pin, so the AVDD pin alone reads the channel's own current less the leakage, and below zero where the
+* channel draws less than that.
+vavss avss 0 0
 
 .control
-save v(ready) v(avdd) v(dvdd) i(vavdd) i(vlogic)
+save v(ready) v(avdd) v(dvdd) i(vavdd) i(vlogic) i(vavss)
 tran 2n 31.8u 0 10n
 foreach cycle 0 1 2 3
   let start = 0.11u + $cycle*8u
@@ -40,11 +46,10 @@ foreach cycle 0 1 2 3
   meas tran dvdd_active avg i(vlogic) from=$&active_from to=$&active_to
   meas tran avdd_volts avg v(avdd) from=$&active_from to=$&active_to
   meas tran dvdd_volts avg v(dvdd) from=$&active_from to=$&active_to
-  meas tran avdd_sleep avg i(vavdd) from=$&sleep_from to=$&sleep_to
-  meas tran dvdd_sleep avg i(vlogic) from=$&sleep_from to=$&sleep_to
-  * the pin's ammeter points into the channel, the logic source out of it
+  meas tran avss_sleep avg i(vavss) from=$&sleep_from to=$&sleep_to
+  * the AVDD pin's ammeter points into the channel, the logic source out of it
   let active_mw = (avdd_volts*avdd_active - dvdd_volts*dvdd_active)*1e3
-  let sleep_ua = (avdd_sleep - dvdd_sleep)*1e6
+  let sleep_ua = avss_sleep*1e6
   print active_mw sleep_ua
 end
 .endc

@@ -1,15 +1,15 @@
 * behavioural stand-in of the channel, for measurement tests only
-* IN is held 0.7 V below AVDD. Charge on 1 pF, less the pad's 10 nA, is shaped by a noiseless ideal CR-RC of 40 ns. OUT = 1.2 V + offset * exp(-t/standin_baseline_tau)
+* IN is held 0.7 V below AVDD, into which the pad's current returns. Charge on 1 pF, less the pad's 10 nA, is shaped by a noiseless ideal CR-RC of 40 ns. OUT = 1.2 V + offset * exp(-t/standin_baseline_tau)
 * + gain(t) * y * (1 - standin_bend * y), y = standin_scale * 0.364 * (shaped charge + standin_tail * charge differentiated
 * with 250 ns), times 20 in test mode and 2 at high gain,
 * gain(t) = 1 - 0.5 * exp(-t/standin_gain_tau), t counted from ENABLE rising. OUT moves with AVDD by standin_supply
 * times its offset from vdd and standin_supply_fast times AVDD differentiated with 1 us. AVDD draws 5 mA awake and
-* 2 uA asleep, 10 % more at high gain and 20 % more in test mode.
+* standin_sleep asleep, 10 % more at high gain and 20 % more in test mode.
 .param standin_scale=1 standin_loop=1 standin_bend=0 standin_tail=0 standin_baseline_tau=0.6u standin_gain_tau=0.2u
-.param standin_devices=1 standin_supply=0 standin_supply_fast=0
+.param standin_devices=1 standin_supply=0 standin_supply_fast=0 standin_sleep=2u
 .subckt arbpulse IN OUT AVDD AVSS DVDD ENABLE PRECHARGE RESET MODE GAIN
 vsense IN ground 0
-bground ground 0 v = v(AVDD) - 0.7
+bground ground AVDD v = -0.7
 bcharge 0 charge i=i(vsense) - 10n
 ccharge charge 0 1p
 gcharge charge 0 charge 0 1e-15
@@ -33,7 +33,7 @@ cgain gain_state 0 1p
 bscale scaled 0 v = standin_scale*(v(smooth) + standin_tail*v(tail))*0.364*(v(MODE) > v(DVDD)/2 ? 1 : 20)*(v(GAIN) > v(DVDD)/2 ? 2 : 1)
 bout OUT 0 v = 1.2 + 0.1*(1 - v(baseline_state)) + (1 - 0.5*(1 - v(gain_state)))*v(scaled)*(1 - standin_bend*v(scaled))
 + + standin_supply*(v(AVDD) - vdd) + standin_supply_fast*v(supply_fast)
-bsupply AVDD AVSS i = (2u + (5m - 2u)*v(awake))*(1 + 0.1*v(GAIN)/v(DVDD) + 0.2*(1 - v(MODE)/v(DVDD)))
+bsupply AVDD AVSS i = (standin_sleep + (5m - standin_sleep)*(v(ENABLE) > v(DVDD)/2 ? 1 : 0))*(1 + 0.1*v(GAIN)/v(DVDD) + 0.2*(1 - v(MODE)/v(DVDD)))
 .if (standin_devices > 0)
 xchannel AVSS standin_channel
 .endif
