@@ -26,9 +26,9 @@ vclock_sleep4 clock_sleep4 0 pulse(0 {dvdd} 28.05u 1n 1n 11.5n 25n 6)
 xdut in out avdd avss dvdd enable precharge reset mode gain arbpulse
 
 * the channel's own AVSS pin
-* Sleep current is read here. In sleep the pad's 10 nA enters at IN and leaves through the clamp at the AVDD
-* pin, so the AVDD pin alone reads the channel's own current less the leakage, and below zero where the
-* channel draws less than that.
+* Sleep current is read here, where all that the channel draws from AVDD and DVDD leaves it in steady sleep.
+* The pad's 10 nA enters at IN and leaves through the clamp at the AVDD pin, so the AVDD pin reads the channel's
+* own current less the leakage, 3 nA at tt in test mode, and below zero where the channel draws less.
 vavss avss 0 0
 
 .control
