@@ -23,10 +23,12 @@ xsink fold nsink sinksrc AVSS sg13_hv_nmos w=8u l=0.45u ng=1 m=72 as=2.72p ad=2.
 xrsink sinksrc AVSS AVSS rppd w=10u l=7.7u b=0
 
 * fold cascode and load
-* 200 um in moderate inversion: fold pole above the physics crossover
-xcasc fc ncasc fold AVSS sg13_hv_nmos w=200u l=0.45u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u
-* 400 um: saturated in the 0.55 V between FC and AVDD at ff_hot
-xlcasc fc pcasc load AVDD sg13_hv_pmos w=400u l=0.45u ng=40 m=1 as=79p ad=76p ps=435.8u pd=415.2u
+* Every 0.1 pF on FC adds 0.6 ns to the test-mode rise on a 120 pF pad at ss_cold and only 0.12 ns on 20 pF at
+* ff_hot, so the two cascode drains on FC are kept small.
+* 100 um in moderate inversion at 0.2 to 0.34 mA
+xcasc fc ncasc fold AVSS sg13_hv_nmos w=100u l=0.45u ng=10 m=1 as=22p ad=19p ps=124.4u pd=103.8u
+* 200 um: saturated in the 0.55 V between FC and AVDD at ff_hot, and the load below it stays saturated too
+xlcasc fc pcasc load AVDD sg13_hv_pmos w=200u l=0.45u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u
 * 5 units, 0.26 mA: strong inversion keeps its gm and noise low
 xload load pgate AVDD AVDD sg13_hv_pmos w=80u l=1u ng=8 m=5 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 
@@ -89,14 +91,15 @@ xrf20 rf19 FB AVSS rppd w=0.5u l=48.96u b=0
 * 100 um: 75 ohm at tt, 0.3 % of the physics unit
 xrfswitch rftap MODE_B FB AVDD sg13_hv_pmos w=100u l=0.45u ng=10 m=1 as=22p ad=19p ps=124.4u pd=103.8u
 
-* physics compensation
-* 12 pF on FC in physics mode only: a feedback factor near 1/4 puts the crossover close to the fold pole, and
-* the slower physics rise then matches the test-mode rise, so one shaping nominal serves both modes
-xccomp comp fc cap_cmim w=89.4u l=89.4u
-* 60 um: its resistance with 12 pF stays above the physics crossover
-xcompswitch comp MODE_B AVDD AVDD sg13_hv_pmos w=60u l=0.45u ng=6 m=1 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-* 1 um: shorts the idle capacitor in test mode
-xcompidle comp MODE fc AVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* physics input capacitance
+* Physics mode adds about 38 pF of nmos gate capacitance to the pad, so the feedback factor on a 20 pF pad falls
+* from 1/4 to 1/7. This compensates the physics loop with a delay of Cadd/gm, which does not grow with the pad.
+* 90 gates of 10 x 10 um: strong inversion at the input level
+xcadd AVSS cadd AVSS AVSS sg13_hv_nmos w=10u l=10u ng=1 m=90 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 200 um: about 50 ohm at ss_cold, far below 38 pF at the physics crossover
+xcaddswitch IN MODE_B cadd AVDD sg13_hv_pmos w=200u l=0.45u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u
+* 1 um: holds the idle capacitance at AVDD in test mode
+xcaddidle cadd MODE AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * precharge, reset and clamp
 * 20 um: pulls a 120 pF pad down from AVDD within 0.5 us
