@@ -46,10 +46,117 @@ start (``noopiter``). Every operating point of the benches now converges at ever
 Preamplifier gain below the plan
 --------------------------------
 
-The plan asks for an open-loop gain of 80 dB in test mode at every corner. The loop bench gives 74.7 to
-76.2 dB. The fold node's resistance is set by the degenerated sink at 0.4 V and the fold cascode's own
+The plan asks for an open-loop gain of 80 dB in test mode at every corner. The loop bench gave 74.7 to
+76.2 dB, and 73.9 to 75.9 dB since the cascodes on FC were made smaller for the peaking time. The fold node's resistance is set by the degenerated sink at 0.4 V and the fold cascode's own
 gain, and the headroom at ss_cold leaves little room to raise either. The residual rows, which this gain
 protects, hold with margin at every corner and pad (2.1 % worst against 8 %). The row stays open.
+
+Peaking time out of its window on 20 and 120 pF pads
+----------------------------------------------------
+
+Once the peaking rows covered 20, 100 and 120 pF, the first channel peaked at 36.25 ns on 20 pF at ff_hot and
+60.75 ns on 120 pF at ss_cold. Every passive time constant was rppd times cap_cmim, which moves by 1.200 and
+0.818 over the corners, and the active delay grew from 4.3 ns to 14.4 ns between those two ends. Three things
+made that growth. The 12 pF physics compensation on FC slowed the rise in proportion to the pad. About 0.7 pF
+of cascode, switch and follower capacitance on FC cost 6 ns per pF in test mode on 120 pF at ss_cold. The
+1 Ohm supply of the benches turned every signal current drawn from AVDD into input charge, because IN
+follows AVDD while the pad returns to AVSS.
+
+The RC of the shaper is now an hv MOS gate capacitance after the amplifier, whose product with rppd moves by
+only 1.06 and 0.94, and the physics loop is compensated by a capacitance on IN instead of FC. The section
+below gives the figures.
+
+Peaking over the pad range
+--------------------------
+
+The peak at OUT lies near k·P + A, where P is the peak of the passive network alone, k its corner factor and A
+the active delay. The CR is Cpz with Ri and Rpz on cap_cmim, because Cpz must track Cf. The RC is Rb into a
+pmos and an nmos gate capacitance after the shaper amplifier, and rppd times that capacitance moves by 1.06 and
+0.94 between ss_cold and ff_hot. The passive peak therefore moves by 1.12 and 0.88 against typical, a ratio of
+1.27, where the first channel's network, all rppd and cap_cmim, moved by 1.455.
+
+The passive peaks come from an analysis deck that is not part of the repository. It holds the same kit
+resistor, cap_cmim and MOS units as the channel, with ideal amplifiers in place of the transistor ones: a
+voltage-controlled source of gain 10^6 for the charge amplifier, unity gain for the follower, and a
+transconductor of 10 GHz gain-bandwidth for the shaper, which resistive feedback needs to stay stable. The MOS
+gates are biased at the voltages that they see in the channel (2.27 to 2.30 V between gate and channel). The
+charge is the bench's 10 ns pulse centred at 105.5 ns, and each corner's model libraries and temperature are
+those of the sign-off corner. The passive peak is 41.3 to 41.5 ns at tt, 46.3 to 46.5 ns at ss_cold and 36.5
+to 36.6 ns at ff_hot over the four mode and gain settings.
+
+The table gives the peaking time at OUT and A, in ns, from the pulse bench on the schematic
+(``signoff sim signoff/arbpulse.toml pulse --corner CORNER --at cdet=PAD --samples 0 -j 1 --out build/signoff/NAME``).
+A is the peaking time less the passive peak of the same mode and gain at the same corner. The bench reads the
+peak on a 0.5 ns time step, so a single figure carries about 0.25 ns of rounding.
+
+======= ====== ============ ============= ============= =============
+Corner  Pad    Physics, low Physics, high Test, low     Test, high
+======= ====== ============ ============= ============= =============
+tt      20 pF  46.75 / 5.33 47.75 / 6.42  46.75 / 5.27  47.25 / 5.87
+tt      100 pF 49.25 / 7.83 49.75 / 8.42  50.75 / 9.27  51.25 / 9.87
+tt      120 pF 49.75 / 8.33 50.75 / 9.42  51.75 / 10.27 52.25 / 10.87
+ss_cold 20 pF  52.75 / 6.33 53.75 / 7.48  52.75 / 6.27  53.75 / 7.37
+ss_cold 100 pF 55.25 / 8.83 56.25 / 9.98  57.25 / 10.77 57.75 / 11.37
+ss_cold 120 pF 55.75 / 9.33 56.75 / 10.48 58.25 / 11.77 58.75 / 12.37
+ff_hot  20 pF  41.25 / 4.67 41.75 / 5.27  41.25 / 4.63  41.75 / 5.23
+ff_hot  100 pF 43.25 / 6.67 43.75 / 7.27  45.25 / 8.63  45.25 / 8.73
+ff_hot  120 pF 43.75 / 7.17 44.25 / 7.77  46.25 / 9.63  45.75 / 9.23
+======= ====== ============ ============= ============= =============
+
+A runs from 4.6 ns (20 pF, ff_hot) to 12.4 ns (120 pF, ss_cold), against 4.4 to 14.4 ns in the first channel
+on the same bench and deck, and the peaking stays 1.25 ns inside each end of the window. With a supply of 1 mOhm in place of the bench's 1 Ohm,
+test mode on 120 pF at ss_cold peaks 1 to 2 ns earlier, so part of the remaining growth is the follower's signal
+current in AVDD.
+
+Three designs were tried before this one was kept:
+
+- MOS RC between the follower and the pole-zero network, driving Cpz through a resistor, with the shaper's Cs
+  removed. The interaction of the ladder with Cpz split the two poles, the passive tail at 330 ns reached 4 to
+  8 %, the shaper loop had about 30 degrees, and the operating point failed at ss_cold.
+- The same RC buffered by a pmos and an nmos source follower, with the VREF replica extended by copies of both.
+  Peaking 41.75 to 58.75 ns over the three pads and corners, gain, residual and nonlinearity held, but the ENC
+  was 0.67 fC at tt (section above on the noise of an RC ahead of the amplifier).
+- The RC after the shaper amplifier with a pmos gate capacitance to AVDD and an uncascoded output source.
+  The ENC returned to 0.40 fC at tt, but test mode on 120 pF at ss_cold peaked at 64.55 ns, because of the
+  signal current in AVDD (section above).
+
+Operating point lost after small changes
+----------------------------------------
+
+While the peaking was reworked, the awake operating point at ss_cold failed (dynamic and true gmin stepping,
+source stepping and the transient operating point all gave up) after changes that touch no DC path, such as
+removing a switched capacitor. With ideal level shifters every such variant converged. The latch pull-ups of
+the level shifter, 1/1 um against an 8/0.45 um pull-down at a DVDD of 1.08 V, left the latch close to balanced
+at ss_cold. At 1/2 um the operating points of the pulse, linearity and loop benches converge at every corner
+and pad.
+
+Noise of an RC ahead of the amplifier
+-------------------------------------
+
+One attempt placed the MOS RC between the follower and the pole-zero network, buffered by a pmos and an nmos
+source follower. Its peaking held (41.75 to 58.75 ns), but the ENC rose from 0.41 to 0.67 fC at tt. Ri, Rs,
+the shaper amplifier and the followers all sat after the only integrating pole, and their noise reached OUT
+over the amplifier's full bandwidth. The RC of a CR-RC shaper must come last, so it was moved behind the
+shaper amplifier.
+
+Shaper phase margin with a resistive feedback
+---------------------------------------------
+
+With Cs removed, the shaper amplifier had 27 to 35 degrees. Rs with the input capacitance of SUM (about
+0.25 pF with Ri) made a pole near the crossover. A Cs of about 0.13 pF (2.8 ns with Rs) cancels it, and the
+margin is 88 degrees or more, 58 degrees with reset closed.
+
+Signal current in AVDD from the shaper output
+---------------------------------------------
+
+With the RC after the amplifier, the amplifier output carries the CR pulse, about twice the height of the
+output pulse. Two paths then put a signal current into AVDD, which the bench's 1 Ohm supply turns into input
+charge through the pad: the drain-gate capacitance of the 400 um output source coupled the swing into pbias,
+which moved every pmos source of the shaper, and a MOS capacitor returned to AVDD carried its own charging
+current. Test mode on 120 pF at ss_cold peaked 2.8 ns later at high gain than with a supply of 1 mOhm. The
+output source is now cascoded, and the RC capacitance is a pmos gate in series with an nmos gate to AVSS. The
+follower's own signal current still flows in AVDD, and test mode on 120 pF at ss_cold peaks 1 to 2 ns later
+with the bench's 1 Ohm than with 1 mOhm.
 
 Measurement faults in the benches
 ---------------------------------

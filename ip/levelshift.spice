@@ -12,10 +12,12 @@ xmnin a_bar A AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68
 xmnset q_bar A AVSS AVSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 8/0.45 um: matches mnset
 xmnreset q a_bar AVSS AVSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 1/1 um: a quarter of the nmos drive at ss_cold
-xmpset q_bar q AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1/1 um: matches mpset
-xmpreset q q_bar AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1/2 um: an eighth of the nmos drive at ss_cold
+* At 1/1 um the latch was so close to balanced at ss_cold that the operating point of the channel failed to
+* converge after small changes elsewhere.
+xmpset q_bar q AVDD AVDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1/2 um: matches mpset
+xmpreset q q_bar AVDD AVDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output drivers
 * 4/0.45 um: 1 pF in about 2 ns

@@ -1,9 +1,10 @@
 .subckt shaper PZ VG SUM SOUT VREF AVDD AVSS IBIAS EN EN_B RST RST_B GAIN GAIN_B
 
 * shaping network units
-* Ri with Rpz and Cpz, and Rs with Cs, make 39.1 ns each, and Rs over Ri and the follower is 4.3 for
-* 133 mV/pC at low gain
-.param ri_length=17.2u rs_unit_length=19.03u cs_unit_side=12.75u
+* The CR is Cpz with Ri and Rpz, 55 ns at tt on cap_cmim. The RC sits after the amplifier, Rb into an hv mos
+* gate capacitance of 3.5 pF, 28 ns at tt, and moves only 1.06 and 0.94 over the corners, against 1.20 and
+* 0.82 for rppd with cap_cmim. Rs over Ri gives 128 mV/pC at low gain. Cs only keeps the loop stable.
+.param ri_length=27.1u rs_unit_length=21.4u cs_unit_side=3.2u
 
 * reference and bias
 * 5 um fingers at l = 2 um keep the node 0.8 v up at ff_hot
@@ -26,20 +27,28 @@ xload_diode first first AVSS AVSS sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2
 xload second first AVSS AVSS sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 
 * output stage
+* The amplifier output (shaped) carries the CR pulse, up to twice the height at SOUT.
 * 400 ua at the density of the loads, no systematic offset
-xsink SOUT second AVSS AVSS sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-* 400 ua, well above the 0.1 ma that cs takes on a full-scale edge
-xsource SOUT pbias AVDD AVDD sg13_hv_pmos w=400u l=0.5u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+xsink shaped second AVSS AVSS sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+* 400 ua, well above the 0.2 ma that rb and rs take on a full-scale edge
+xsource srcmid pbias AVDD AVDD sg13_hv_pmos w=400u l=0.5u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+* The source is cascoded, because its drain-gate capacitance coupled the output swing into pbias and the
+* pmos sources then moved the AVDD current with the signal.
+* 400 um, saturated up to 0.7 V below AVDD
+xsource_casc shaped pcas srcmid AVDD sg13_hv_pmos w=400u l=0.45u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+* cascode gate about 1.4 V below AVDD from the reference current
+xpcas_mirror pcas IBIAS AVSS AVSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xpcas_diode pcas pcas AVDD AVDD sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * about 3/gm of xsink, a left-half-plane zero near the second pole
 xcomp_r second comp AVSS rppd w=1u l=3u
-* 0.35 pf, 60 degrees at ff_hot with reset closed
-xcomp_c comp SOUT cap_cmim w=15.22u l=15.22u
+* 0.35 pf, 59 degrees at ff_hot with reset closed
+xcomp_c comp shaped cap_cmim w=15.22u l=15.22u
 
 * input resistor
 xri PZ SUM AVSS rppd w=1u l={ri_length}
 
 * feedback resistor, second half shorted at low gain
-xrs1 SOUT rs1 AVSS rppd w=1u l={rs_unit_length}
+xrs1 shaped rs1 AVSS rppd w=1u l={rs_unit_length}
 xrs2 rs1 rs2 AVSS rppd w=1u l={rs_unit_length}
 xrs3 rs2 rs3 AVSS rppd w=1u l={rs_unit_length}
 xrs4 rs3 rs_mid AVSS rppd w=1u l={rs_unit_length}
@@ -51,44 +60,68 @@ xrs8 rs7 SUM AVSS rppd w=1u l={rs_unit_length}
 xrs_short rs_mid GAIN_B SUM AVSS sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
 * feedback capacitor, second half switched out at high gain
-xcs1 SUM SOUT cap_cmim w={cs_unit_side} l={cs_unit_side}
-xcs2 SUM SOUT cap_cmim w={cs_unit_side} l={cs_unit_side}
-xcs3 SUM SOUT cap_cmim w={cs_unit_side} l={cs_unit_side}
-xcs4 SUM SOUT cap_cmim w={cs_unit_side} l={cs_unit_side}
-xcs5 cs_low SOUT cap_cmim w={cs_unit_side} l={cs_unit_side}
-xcs6 cs_low SOUT cap_cmim w={cs_unit_side} l={cs_unit_side}
-xcs7 cs_low SOUT cap_cmim w={cs_unit_side} l={cs_unit_side}
-xcs8 cs_low SOUT cap_cmim w={cs_unit_side} l={cs_unit_side}
-* 0.1 ns with the 1 pf it carries, far above the loop crossover
+* 2.8 ns with rs at both gains: it cancels the pole of rs with the input capacitance at SUM, without which the
+* loop had about 30 degrees
+xcs1 SUM shaped cap_cmim w={cs_unit_side} l={cs_unit_side}
+xcs2 SUM shaped cap_cmim w={cs_unit_side} l={cs_unit_side}
+xcs3 SUM shaped cap_cmim w={cs_unit_side} l={cs_unit_side}
+xcs4 SUM shaped cap_cmim w={cs_unit_side} l={cs_unit_side}
+xcs5 cs_low shaped cap_cmim w={cs_unit_side} l={cs_unit_side}
+xcs6 cs_low shaped cap_cmim w={cs_unit_side} l={cs_unit_side}
+xcs7 cs_low shaped cap_cmim w={cs_unit_side} l={cs_unit_side}
+xcs8 cs_low shaped cap_cmim w={cs_unit_side} l={cs_unit_side}
+* far above the loop crossover with the 60 ff it carries
 xcs_on cs_low GAIN_B SUM AVSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* The idle half is tied to SOUT at high gain, so it carries no charge and loads nothing.
-xcs_idle cs_low GAIN SOUT AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The idle half is tied to the output at high gain, so it carries no charge and loads nothing.
+xcs_idle cs_low GAIN shaped AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * baseline offset into SUM
-* Each source lowers SOUT by about 0.18 v through 23 kohm. One is dropped at high gain, where rs doubles.
-xoffset_a SUM pbias AVDD AVDD sg13_hv_pmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-xoffset_b offset_b pbias AVDD AVDD sg13_hv_pmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+* Each source lowers the baseline by about 0.23 v through 22 kohm, which leaves room for the CR pulse at the
+* amplifier output. One is dropped at high gain, where rs doubles.
+xoffset_a SUM pbias AVDD AVDD sg13_hv_pmos w=10u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xoffset_b offset_b pbias AVDD AVDD sg13_hv_pmos w=10u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 * small, in series with a current source
 xoffset_switch SUM GAIN offset_b AVDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset
 * 4 um for about 1 kohm and little charge
 * The pmos half lets SUM follow SOUT all the way to AVDD in sleep.
-xreset_n SUM RST SOUT AVSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xreset_p SUM RST_B SOUT AVDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xreset_n SUM RST shaped AVSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xreset_p SUM RST_B shaped AVDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * sleep
 * small, only leakage to hold
 xsleep_ref IBIAS EN_B AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsleep_pbias pbias EN AVDD AVDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsleep_second second EN_B AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* clamp of SOUT, and through the reset switch of SUM
+xsleep_pcas pcas EN AVDD AVDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* clamp of SOUT, and through rb and the reset switch of SUM
 xsleep_sout SOUT EN AVDD AVDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* output rc
+* 7.9 kohm into 3.5 pF: 28 ns at tt
+xrb shaped SOUT AVSS rppd w=1u l=30.4u
+* The capacitance is a pmos gate on SOUT in series with an nmos gate to AVSS, both far in inversion over the
+* whole swing. Returned to AVSS, its charging current stays out of AVDD, which the pad reads as input charge.
+* 16 gates of 10 x 10 um each, 7 pF a side
+xcmb_p cmbmid SOUT cmbmid cmbmid sg13_hv_pmos w=10u l=10u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcmb_n AVSS cmbmid AVSS AVSS sg13_hv_nmos w=10u l=10u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 100 kohm: holds the midpoint at AVDD, 1.4 us with the gates
+xrcmb cmbmid AVDD AVSS rhigh w=0.5u l=37u b=0
+* The midpoint is tied to AVDD in sleep and until 0.2 to 0.6 us after RESET opens. Otherwise the jump of SOUT at
+* sleep lifts it above AVDD and it bleeds back through rcmb as a negative sleep current, and the baseline step
+* when RESET opens leaves it displaced for several us, which the wake bench sees at OUT.
+* 2 um: only the charge of the gates at the steps
+xcmbclamp cmbmid cmbgate AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1 Mohm with 0.3 pF: the clamp opens after the shaper has settled to its baseline
+xrcmbgate RST_B cmbgate AVSS rhigh w=0.5u l=368u b=0
+xccmbgate cmbgate AVSS cap_cmim w=14u l=14u
 
 * wire loads
 * rough estimates at about 0.2 fF/um of route; no layout is drawn yet
 xwire_sum SUM AVSS cparasitic c=20f
 xwire_sout SOUT AVSS cparasitic c=30f
+xwire_shaped shaped AVSS cparasitic c=30f
 xwire_pbias pbias AVSS cparasitic c=30f
 
 .ends shaper
