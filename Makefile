@@ -1,6 +1,8 @@
 BUILD := build
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all sequencer test pulse signoff check clean
+.PHONY: all sequencer layout plots test pulse signoff check clean
 
 all: sequencer
 
@@ -10,6 +12,17 @@ sequencer: $(BUILD)/rtl/wake_sequencer.vvp
 $(BUILD)/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+layout: $(BUILD)/layout/core.gds
+
+# the drawn core: Magic's generators place the kit devices, then the resistor implants that Magic's
+# GDS leaves out are added
+$(BUILD)/layout/core.gds: layout/core.tcl layout/implants.py
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > $(BUILD)/layout/magic.log 2>&1 \
+		|| { cat $(BUILD)/layout/magic.log; exit 1; }
+	grep -q '^core:' $(BUILD)/layout/magic.log || { cat $(BUILD)/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/implants.py $@
 
 # kit devices only in the blocks, then the measurement tests
 test: all
@@ -22,7 +35,7 @@ pulse: all
 	signoff sim signoff/arbpulse.toml pulse --corner tt --samples 0
 
 # every configuration, whole, then the open items
-signoff: all
+signoff: all layout
 	status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
