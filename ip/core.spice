@@ -183,14 +183,4 @@ xoffpbias pbias EN AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68
 xoffpcin pcin EN AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xoffpcasc pcascref EN AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire loads
-* rough estimates at about 0.2 fF/um of route; no layout is drawn yet
-xwin IN AVSS cparasitic c=60f
-xwfb FB AVSS cparasitic c=40f
-xwdrain inputdrain AVSS cparasitic c=60f
-xwfold fold AVSS cparasitic c=40f
-xwfc fc AVSS cparasitic c=40f
-xwdrv drv AVSS cparasitic c=30f
-xwpz PZ AVSS cparasitic c=30f
-
 .ends core
