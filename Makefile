@@ -24,6 +24,12 @@ $(BUILD)/layout/core.gds: layout/core.tcl layout/implants.py
 	grep -q '^core:' $(BUILD)/layout/magic.log || { cat $(BUILD)/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/implants.py $@
 
+# the picture of the drawn core in the documentation
+plots: doc/core_layout.png
+
+doc/core_layout.png: $(BUILD)/layout/core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ $(PDK_ROOT)/ihp-sg13g2
+
 # kit devices only in the blocks, then the measurement tests
 test: all
 	tclsh tests/devices.tcl
