@@ -2,7 +2,7 @@ BUILD := build
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sequencer layout plots test pulse signoff check clean
+.PHONY: all sequencer layout extracted plots test pulse signoff check clean
 
 all: sequencer
 
@@ -24,6 +24,13 @@ $(BUILD)/layout/core.gds: layout/core.tcl layout/implants.py
 	grep -q '^core:' $(BUILD)/layout/magic.log || { cat $(BUILD)/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/implants.py $@
 
+extracted: $(BUILD)/layout/core_merged.spice
+
+# the core's own extraction for simulation: Magic's netlist from signoff, with parallel fingers merged
+$(BUILD)/layout/core_merged.spice: $(BUILD)/layout/core.gds layout/merge.tcl ip/core.spice signoff/core.toml
+	signoff extract signoff/core.toml core
+	tclsh layout/merge.tcl $(BUILD)/extracted/core.spice $@
+
 # the picture of the drawn core in the documentation
 plots: doc/core_layout.png
 
@@ -41,7 +48,7 @@ pulse: all
 	signoff sim signoff/arbpulse.toml pulse --corner tt --samples 0
 
 # every configuration, whole, then the open items
-signoff: all layout
+signoff: all layout extracted
 	status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
