@@ -81,3 +81,52 @@ at ``build/layout/core_merged.spice``.
 
 The picture above is made by ``make plots`` (``layout/picture.py``), which renders the GDS with KLayout's
 Python module in the kit's layer colours.
+
+Verification
+------------
+
+``signoff run signoff/core.toml`` runs the kit's KLayout DRC on one thread, netgen LVS against
+``ip/core.spice``, the check of the merged extraction, the loop bench ``benches/core_loop.sp`` and the
+planted fault ``rf_jump_missing_via``, a via2 left out of the Rf string's metal3 jump over the Rpz pad,
+which LVS reports as an open. The loop bench breaks the core's charge loop between FB and IN with
+Tian's probe. The core is fed by the bias, level shifters, shaper and buffer of ``ip/`` (schematics) and
+loaded at PZ by the shaper, with the logic driven through the kit's sg13g2_buf_1 cells.
+
+The phase margin of the extracted core, in degrees, with the merged extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pad
+     - Test mode
+     - Physics mode
+   * - tt
+     - 20 pF
+     - 79.2
+     - 88.5
+   * - tt
+     - 120 pF
+     - 100.6
+     - 89.9
+   * - ss_cold
+     - 20 pF
+     - 78.1
+     - 89.8
+   * - ss_cold
+     - 120 pF
+     - 98.6
+     - 90.5
+   * - ff_hot
+     - 20 pF
+     - 80.9
+     - 87.4
+   * - ff_hot
+     - 120 pF
+     - 103.9
+     - 89.6
+
+The extracted stray capacitance from FB to the other plate of the test-mode Cf is 43 fF (33 fF to
+cfgroup and 10 fF to fc), against the 10 to 25 fF that the plan counts in the unit ratio. It lengthens
+the test-mode Rf·Cf, and the test-mode residual at tt on a 100 pF pad rises from 0.6 % on the schematic
+to 3.6 % on the extracted core.
