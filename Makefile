@@ -28,7 +28,7 @@ extracted: $(BUILD)/layout/core_merged.spice
 
 # the core's own extraction for simulation: Magic's netlist from signoff, with parallel fingers merged
 $(BUILD)/layout/core_merged.spice: $(BUILD)/layout/core.gds layout/merge.tcl ip/core.spice signoff/core.toml
-	signoff extract signoff/core.toml core
+	signoff extract signoff/core.toml core -D merged=
 	tclsh layout/merge.tcl $(BUILD)/extracted/core.spice $@
 
 # the picture of the drawn core in the documentation
