@@ -1,6 +1,8 @@
 BUILD := build
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all sequencer test pulse supply crossings signoff check clean
+.PHONY: all sequencer layout extracted plots test pulse supply crossings signoff check clean
 
 all: sequencer
 
@@ -10,6 +12,30 @@ sequencer: $(BUILD)/rtl/wake_sequencer.vvp
 $(BUILD)/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+layout: $(BUILD)/layout/core.gds
+
+# the drawn core: Magic's generators place the kit devices, then the resistor implants that Magic's
+# GDS leaves out are added
+$(BUILD)/layout/core.gds: layout/core.tcl layout/implants.py
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > $(BUILD)/layout/magic.log 2>&1 \
+		|| { cat $(BUILD)/layout/magic.log; exit 1; }
+	grep -q '^core:' $(BUILD)/layout/magic.log || { cat $(BUILD)/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/implants.py $@
+
+extracted: $(BUILD)/layout/core_merged.spice
+
+# the core's own extraction for simulation: Magic's netlist from signoff, with parallel fingers merged
+$(BUILD)/layout/core_merged.spice: $(BUILD)/layout/core.gds layout/merge.tcl ip/core.spice signoff/core.toml
+	signoff extract signoff/core.toml core -D merged=
+	tclsh layout/merge.tcl $(BUILD)/extracted/core.spice $@
+
+# the picture of the drawn core in the documentation
+plots: doc/core_layout.png
+
+doc/core_layout.png: $(BUILD)/layout/core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ $(PDK_ROOT)/ihp-sg13g2
 
 # kit devices only in the blocks, then the measurement tests
 test: all
@@ -34,7 +60,7 @@ crossings: all
 		--samples 0 -j 2 --out $(BUILD)/crossings
 
 # every configuration, whole, then the open items
-signoff: all
+signoff: all layout extracted
 	status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
