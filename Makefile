@@ -2,6 +2,8 @@ BUILD := build
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
+.DELETE_ON_ERROR:
+
 .PHONY: all sequencer layout extracted plots test pulse supply crossings signoff check clean
 
 all: sequencer
@@ -27,9 +29,10 @@ $(BUILD)/layout/core.gds: layout/core.tcl layout/implants.py
 extracted: $(BUILD)/layout/core_merged.spice
 
 # the core's own extraction for simulation: Magic's netlist from signoff, with parallel fingers merged
-$(BUILD)/layout/core_merged.spice: $(BUILD)/layout/core.gds layout/merge.tcl ip/core.spice signoff/core.toml
+$(BUILD)/layout/core_merged.spice: $(BUILD)/layout/core.gds layout/merge.tcl layout/names.tcl ip/core.spice signoff/core.toml
 	signoff extract signoff/core.toml core -D merged=
 	tclsh layout/merge.tcl $(BUILD)/extracted/core.spice $@
+	tclsh layout/names.tcl $@
 
 # the picture of the drawn core in the documentation
 plots: doc/core_layout.png

@@ -68,3 +68,65 @@ the benches of ``signoff/arbpulse.toml``; every figure they give today is from t
      - The wake figure is the latest of READY, the baseline settling and the gain settling, and the run
        counts every probe and baseline outside its limit at or after READY.
      - wake: wake rows and the project row ready_settled; cases ``wake_*``
+
+Second round
+------------
+
+The plan was reviewed again after the first channel was built. The rows below hold the failing cases of that
+round, with the same columns. Figures are given in the README's results table, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The pad-dependent rise was written without Ct/gm (2.87 ns at 120 pF), and a delay that scales with the
+       passives moves both bounds on the passive nominal together, so it cannot close the peaking window.
+     - high
+     - The RC of the shaper is an hv MOS gate capacitance behind the shaper amplifier, whose product with rppd
+       moves 1.06 and 0.94 over the corners, and the physics loop is compensated by a switched gate
+       capacitance on IN, whose delay does not grow with the pad. The cascodes on FC were halved. The active
+       delay A at each pad and corner is tabled in the failures document.
+     - pulse: peaking rows on 20, 100 and 120 pF at every corner and gain
+   * - A MOS capacitor as Cs between SUM and SOUT crosses zero bias on every pulse.
+     - high
+     - Cs stays cap_cmim and only keeps the shaper loop stable. The MOS capacitance of the RC is a pmos gate
+       on SOUT in series with an nmos gate to AVSS, with its midpoint held at AVDD by 100 kOhm, so both gates
+       stay far in inversion over the whole swing.
+     - linearity: nonlinearity_physics at every corner; pulse: peaking rows; crossings run
+   * - A supply resistance of 1 Ohm with board decoupling left the OUT baseline moving for more than 3 us
+       after the wake step, while the wake bench took its settled baseline at 4.5 us and the power bench read
+       current ahead of the decoupling.
+     - high
+     - The port table bounds the source resistance at 0.1 Ohm and gives the decoupling from 1 nF on the die
+       to 10 uF on the board. The wake bench holds each mode awake for 21 us for its settled baseline and
+       runs at both ends of the decoupling range, and the power bench reads the channel's own AVDD pin.
+     - wake: wake rows, wake_physics_board, wake_test_board, ready_settled_board; power: sleep_current
+   * - Magic extracts every finger as a device, so the extracted channel would take several times the
+       schematic's simulation time.
+     - high
+     - The benches simulate the project's own extraction with parallel fingers merged (``make extracted``,
+       the ``extracted`` key of the core), which keeps every capacitance of Magic's. Its pulse run takes
+       1.34 times the schematic's CPU time.
+     - CI wall time, recorded in the README with each landing
+   * - A layout fault that only breaks the common-centroid order keeps every net, so no check would move.
+     - low
+     - The planted layout fault drops a via in the Rf string, which opens it.
+     - core configuration: fault ``rf_jump_missing_via``, caught by LVS
+   * - READY rises at a fixed count whatever the channel does.
+     - high
+     - Fixed in the first channel (first round, last row).
+     - wake: ready_settled, ready_settled_board
+   * - The decoupling that a bench happens to use decided the wake rows, because IN follows AVDD while the
+       pad returned to AVSS.
+     - high
+     - The pad returns to AVDD at the decoupling in the port table and in the benches' fixture.
+     - wake rows at both decoupling ends; supply bench (``make supply``)
+   * - The residuals and the model error have only a maximum, so a negative figure would pass.
+     - medium
+     - Every residual and error figure is a magnitude. The case ``pulse_undershoot`` gives the pulse bench a
+       known undershoot and expects a positive residual.
+     - tests: ``pulse_undershoot``; the model error waits for the model
