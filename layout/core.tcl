@@ -116,7 +116,7 @@ proc mos_cell {type w l nf} {
 # devices: name type w l fingers drain gate source (drain on the even columns)
 set mosfets {
     xsink       nmos 8   0.45 72 fold      nsink     sinksrc
-    xcasc       nmos 10  0.45 20 fc        ncasc     fold
+    xcasc       nmos 10  0.45 10 fc        ncasc     fold
     xfol        nmos 10  0.45 10 AVDD      fc        drv
     xfolsink    nmos 10  2    40 drv       IBIAS     AVSS
     xref        nmos 10  2    2  IBIAS     IBIAS     AVSS
@@ -129,11 +129,11 @@ set mosfets {
     xoffref     nmos 2   0.45 1  IBIAS     EN_B      AVSS
     xoffsink    nmos 2   0.45 1  nsinkref  EN_B      AVSS
     xoffncasc   nmos 2   0.45 1  ncasc     EN_B      AVSS
-    xlcasc      pmos 10  0.45 40 fc        pcasc     load
+    xlcasc      pmos 10  0.45 20 fc        pcasc     load
     xload       pmos 10  1    40 load      pgate     AVDD
     xcfswitch   pmos 10  0.45 20 cfgroup   MODE_B    FB
     xrfswitch   pmos 10  0.45 10 rftap     MODE_B    FB
-    xcompswitch pmos 10  0.45 6  comp      MODE_B    AVDD
+    xcaddswitch pmos 10  0.45 20 IN        MODE_B    cadd
     xpre        pmos 10  0.45 2  fc        PRE_B     FB
     xpdiode     pmos 10  1    8  pbias     pbias     AVDD
     xpsink      pmos 10  1    16 nsinkref  pbias     AVDD
@@ -141,7 +141,7 @@ set mosfets {
     xpcin       pmos 6   1    1  pcin      pcin      AVDD
     xpcascref   pmos 8   1    1  pcascref  pcascref  AVDD
     xcfidle     pmos 1   0.45 1  cfgroup   MODE      fc
-    xcompidle   pmos 1   0.45 1  comp      MODE      fc
+    xcaddidle   pmos 1   0.45 1  cadd      MODE      AVDD
     xrst        pmos 1   0.45 1  fc        RST_B     FB
     xrstdummy   pmos 0.5 0.45 1  FB        RST       FB
     xclamp      pmos 4   0.45 1  fc        EN        AVDD
@@ -162,6 +162,11 @@ for {set row 1} {$row <= 8} {incr row} {
 }
 for {set row 1} {$row <= 2} {incr row} {
     set mosfet(xincasc$row) {pmos 10 0.45 100 fold pcin inputdrain}
+}
+
+# the physics input capacitance, 90 gates of 10 by 10 um in nine devices
+for {set unit 1} {$unit <= 9} {incr unit} {
+    set mosfet(xcadd$unit) {nmos 10 10 10 AVSS cadd AVSS}
 }
 
 # nets that carry the bias and signal currents get wide straps and one stub every ten columns
@@ -237,7 +242,7 @@ proc mos_width {name} {
 # channels of horizontal metal3 tracks, one track a net, in the order of the trunks
 
 set trunk_order {
-    AVSS FB AVDD IN pcin pcasc pgate nsink ncasc inputdrain fold fc drv PZ comp cfgroup rftap
+    AVSS FB AVDD IN pcin pcasc pgate nsink ncasc inputdrain fold fc drv PZ cfgroup cadd rftap
     IBIAS pbias pcascref nsinkref sinksrc ncascsrc sinkrefsrc load
     EN EN_B RST RST_B MODE MODE_B PRE PRE_B
 }
@@ -593,7 +598,7 @@ set y [expr {[draw_array $row_x [expr {$y + 7.0}] array] + 4.0}]
 
 # single capacitors: top net, bottom net, side
 set cap_rows {
-    caps1 {comp fc 63.2 comp fc 63.2 nsink AVSS 57.7 pcin AVDD 57.7}
+    caps1 {nsink AVSS 57.7 pcin AVDD 57.7}
     caps2 {ncasc AVSS 51.6 pgate AVDD 40.0 pcasc AVDD 40.0}
 }
 foreach {channel caps} $cap_rows {
@@ -630,8 +635,9 @@ set y [allocate resistors [channel_nets resistors] [expr {$top + 0.5}]]
 foreach {channel names} {
     nmos_large {xsink xcasc xfol xfolsink}
     nmos_small {xref xrefp xrefc xrefi xsinkref xncasc xbysink xoffref xoffsink xoffncasc}
-    pmos_large {xlcasc xload xcfswitch xrfswitch xcompswitch xpre}
-    pmos_small {xpdiode xpsink xpcasc xpcin xpcascref xcfidle xcompidle xrst xrstdummy xclamp
+    cadd1 {xcadd1 xcadd2} cadd2 {xcadd3 xcadd4} cadd3 {xcadd5 xcadd6} cadd4 {xcadd7 xcadd8} cadd5 xcadd9
+    pmos_large {xlcasc xload xcfswitch xrfswitch xcaddswitch xpre}
+    pmos_small {xpdiode xpsink xpcasc xpcin xpcascref xcfidle xcaddidle xrst xrstdummy xclamp
                 xbysinkp xbyload xbypcasc xoffpbias xoffpcin xoffpcasc}
     input1 xin1 input2 xin2 input3 xin3 input4 xin4 input5 xin5 input6 xin6 input7 xin7 input8 xin8
     cascode1 xincasc1 cascode2 xincasc2
