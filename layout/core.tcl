@@ -107,10 +107,14 @@ proc terminal {channel net layer x y} {
 
 set gate_contact 0.34
 
+# Source and drain columns are drawn without their full-length metal2, and fingers of 4 um and more
+# have contacts over the middle half only. This halves the metal facing across each gate, which is most
+# of the drain to source capacitance of a wide switch. The straps take a via1 of their own.
 proc mos_cell {type w l nf} {
     global gate_contact
+    set coverage [expr {$w >= 4 ? 50 : 100}]
     return [generate sg13_hv_$type w $w l $l nf $nf guard 1 conn_gates 1 \
-        gate_to_polycont $gate_contact]
+        gate_to_polycont $gate_contact viasrc 0 viadrn 0 diffcov $coverage]
 }
 
 # devices: name type w l fingers drain gate source (drain on the even columns)
@@ -204,13 +208,14 @@ proc draw_mos {name x y channel} {
     if {$nf == 1} {
         foreach k {0 1} net [list $drain $source] {
             set column [expr {$x + ($k - 0.5) * $pitch}]
+            via 1 $column $y {0.3 0.4} {0.4 0.4}
             via 2 $column $y {0.4 0.4} {0.4 0.4}
             via 3 $column $y
             terminal $channel $net m4 $column $y
         }
         return
     }
-    set offset [expr {min($w / 4.0, 2.5)}]
+    set offset [expr {min($w / 4.0, 1.2)}]
     foreach parity {0 1} net [list $drain $source] strap_y [list [expr {$y + $offset}] [expr {$y - $offset}]] {
         set strap_width [expr {$net in $wide_nets ? 1.0 : 0.4}]
         set first [expr {$x + ($parity - $nf / 2.0) * $pitch}]
@@ -218,6 +223,7 @@ proc draw_mos {name x y channel} {
         set count 0
         for {set k $parity} {$k <= $nf} {incr k 2} {
             set column [expr {$x + ($k - $nf / 2.0) * $pitch}]
+            via 1 $column $strap_y {0.3 0.5} {0.3 0.5}
             via 2 $column $strap_y {0.3 0.5} [list 0.4 $strap_width]
             if {$count % 5 == 0 && ($net in $wide_nets || $count == 0)} {
                 via 3 $column $strap_y [list 0.4 $strap_width] {0.4 0.4}
