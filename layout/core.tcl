@@ -174,7 +174,11 @@ for {set unit 1} {$unit <= 9} {incr unit} {
 }
 
 # nets that carry the bias and signal currents get wide straps and one stub every ten columns
-set wide_nets {AVDD AVSS inputdrain fold sinksrc drv fc load}
+set wide_nets {AVDD AVSS inputdrain fold sinksrc drv load}
+
+# nets whose stray capacitance matters get space on either side of their tracks and trunks
+set quiet_nets {fc FB cfgroup IN inputdrain fold}
+set quiet_space 2.0
 
 # draws one transistor centred at (x, y) and records its terminals for the channel above
 proc draw_mos {name x y channel} {
@@ -269,7 +273,7 @@ proc by_rank {a b} {
 
 # tracks from ybase up; FB gets an AVSS track on either side, so that no signal runs beside it
 proc allocate {channel nets ybase {margin 1.0}} {
-    global track_y track_pitch channels wide_nets
+    global track_y track_pitch channels wide_nets quiet_nets quiet_space
     set nets [lsort -unique $nets]
     set nets [lsort -command by_rank $nets]
     set order {}
@@ -285,9 +289,10 @@ proc allocate {channel nets ybase {margin 1.0}} {
     foreach entry $order {
         set net [lindex [split $entry :] 0]
         set width [expr {$net in $wide_nets ? 1.0 : 0.3}]
-        set y [expr {$y + $width / 2.0}]
+        set space [expr {$net in $quiet_nets && $net ne "FB" && $entry ne "AVSS:shield" ? $quiet_space : 0.0}]
+        set y [expr {$y + $space + $width / 2.0}]
         lappend tracks [list $entry [snap $y] $width]
-        set y [expr {$y + $width / 2.0 + $track_pitch - 0.3}]
+        set y [expr {$y + $width / 2.0 + $track_pitch - 0.3 + $space}]
     }
     set track_y($channel) $tracks
     lappend channels $channel
@@ -590,22 +595,33 @@ proc draw_array {x y down} {
     return [expr {$y + 7 * $array_pitch - ($array_pitch - 19.4)}]
 }
 
-# floorplan: trunks at the left, then from the bottom the capacitors, the resistors, the transistor rows
-# and the input block, each with its own channel of tracks
+# floorplan: trunks at the left, then from the bottom the bias rows, the capacitor array, the resistors,
+# the signal transistor rows and the input block, each with its own channel of tracks. The rows on FC
+# and cfgroup follow each other, so their trunks stay short.
 
 cellname create core
 load core
-set trunk_area 60.0
+set trunk_area 70.0
 set row_x [expr {$trunk_area + 4.0}]
 set y 2.0
 
-set y [allocate array {AVSS fc drv cfgroup PZ FB} $y]
-set y [expr {[draw_array $row_x [expr {$y + 7.0}] array] + 4.0}]
+proc transistor_rows {rows} {
+    global y
+    foreach {channel names} $rows {
+        set top [mos_row $names $channel [expr {$y + 1.0}]]
+        set y [allocate $channel [channel_nets $channel] [expr {$top + 0.5}]]
+    }
+}
+
+transistor_rows {
+    cadd1 {xcadd1 xcadd2} cadd2 {xcadd3 xcadd4} cadd3 {xcadd5 xcadd6} cadd4 {xcadd7 xcadd8} cadd5 xcadd9
+    nmos_small {xref xrefp xrefc xrefi xsinkref xncasc xbysink xoffref xoffsink xoffncasc}
+}
 
 # single capacitors: top net, bottom net, side
 set cap_rows {
-    caps1 {nsink AVSS 57.7 pcin AVDD 57.7}
-    caps2 {ncasc AVSS 51.6 pgate AVDD 40.0 pcasc AVDD 40.0}
+    caps1 {ncasc AVSS 51.6 pgate AVDD 40.0 pcasc AVDD 40.0}
+    caps2 {nsink AVSS 57.7 pcin AVDD 57.7}
 }
 foreach {channel caps} $cap_rows {
     set nets {}
@@ -622,6 +638,9 @@ foreach {channel caps} $cap_rows {
     set y [expr {$y + 3.5 + $height + 4.0}]
 }
 
+set y [allocate array {AVSS fc drv cfgroup PZ FB} $y]
+set y [expr {[draw_array $row_x [expr {$y + 7.0}] array] + 4.0}]
+
 # resistors
 set y [allocate resistors_below {rftap PZ} $y]
 set row_y [expr {$y + 1.0}]
@@ -637,19 +656,14 @@ foreach {net w l} {sinksrc 10 7.7 sinkrefsrc 1 29.2 ncascsrc 1 59} {
 }
 set y [allocate resistors [channel_nets resistors] [expr {$top + 0.5}]]
 
-# transistor rows
-foreach {channel names} {
-    nmos_large {xsink xcasc xfol xfolsink}
-    nmos_small {xref xrefp xrefc xrefi xsinkref xncasc xbysink xoffref xoffsink xoffncasc}
-    cadd1 {xcadd1 xcadd2} cadd2 {xcadd3 xcadd4} cadd3 {xcadd5 xcadd6} cadd4 {xcadd7 xcadd8} cadd5 xcadd9
-    pmos_large {xlcasc xload xcfswitch xrfswitch xcaddswitch xpre}
-    pmos_small {xpdiode xpsink xpcasc xpcin xpcascref xcfidle xcaddidle xrst xrstdummy xclamp
+# signal rows, devices on FC first
+transistor_rows {
+    nmos_large {xcasc xfol xsink xfolsink}
+    pmos_small {xrst xclamp xcfidle xrstdummy xcaddidle xpdiode xpsink xpcasc xpcin xpcascref
                 xbysinkp xbyload xbypcasc xoffpbias xoffpcin xoffpcasc}
+    pmos_large {xlcasc xpre xcfswitch xrfswitch xcaddswitch xload}
     input1 xin1 input2 xin2 input3 xin3 input4 xin4 input5 xin5 input6 xin6 input7 xin7 input8 xin8
     cascode1 xincasc1 cascode2 xincasc2
-} {
-    set top [mos_row $names $channel [expr {$y + 1.0}]]
-    set y [allocate $channel [channel_nets $channel] [expr {$top + 0.5}]]
 }
 set layout_top $y
 
@@ -673,8 +687,10 @@ array set trunk_span {}
 set x 1.0
 foreach net $trunk_nets {
     set width [expr {$net in {AVDD AVSS} ? 3.0 : 0.4}]
+    set space [expr {$net in $quiet_nets ? $quiet_space : 0.0}]
+    set x [expr {$x + $space}]
     set trunk_x($net) [list [snap [expr {$x + $width / 2.0}]] $width]
-    set x [expr {$x + $width + 0.6}]
+    set x [expr {$x + $width + 0.6 + $space}]
 }
 if {$x > $trunk_area} {
     error "trunks need [snap $x] um, more than the $trunk_area um kept for them"
