@@ -4,7 +4,7 @@ Layout of the core
 The cell ``core`` is drawn by one Magic script, ``layout/core.tcl``, which places the kit's devices from
 Magic's own sg13g2 generators and draws every wire by coordinates. No router is used. ``make layout``
 runs the script in batch with the kit's magicrc and writes ``build/layout/core.gds``. The cell is
-321.6 um wide and 748.7 um tall (0.24 mm2).
+312 um wide and 949 um tall (0.30 mm2, the ``core.area_um2`` figure of ``signoff run signoff/core.toml``).
 
 .. image:: core_layout.png
    :alt: the drawn core, trunks at the left, input block at the top, capacitor array at the bottom
@@ -20,23 +20,41 @@ The cell is one column of rows, each with its own channel of horizontal metal3 t
 
    * - Row
      - Contents
+   * - physics input capacitance
+     - the 90 gates of 10 by 10 um on cadd, as nine NMOS of ten fingers in five rows
+   * - small NMOS
+     - the reference diode, its mirrors, the cascode gate diode, the bypass and sleep pulls
+   * - single capacitors
+     - the cascode and load filter capacitors, then the sink filter and input cascode capacitors
    * - capacitor array
      - Cf and Cpz, 20 units each of 18.2 um cap_cmim, in a ring of 30 shorted dummies
-   * - single capacitors
-     - the compensation capacitor (two 63.2 um units), the sink, cascode and load filter capacitors
    * - resistors
      - Rf and Rpz in one row of 23 rppd units, the three rhigh filters, the sink and cascode rppd units
-   * - transistor rows
-     - large NMOS, small NMOS, large PMOS, small PMOS
+   * - large NMOS
+     - the fold cascode, the follower, the folding sink and the follower sink
+   * - small PMOS
+     - the reset switch and its dummy, the clamp, the idle switches, the bias PMOS and the sleep pulls
+   * - large PMOS
+     - the load cascode, the precharge switch, the Cf, Rf and cadd switches, the load
    * - input block
      - the input transistor as 8 rows of 100 fingers of 10 um, then its cascode as 2 such rows
 
+The rows on FC and cfgroup (capacitor array to large PMOS) follow each other, and the devices on FC
+are placed first in their rows, next to the trunks. The bias rows sit below the array, out of the span
+of the signal trunks. The switch onto IN is placed in the row just below the input block.
+
 Every net that reaches more than one channel, and every port, has a vertical metal4 trunk at the left.
 A track runs from its trunk to the last terminal of its net in the channel. Gates and guard rings reach
-the tracks on metal2, drains and sources on metal4, so stubs of one row never cross on one layer. Every
-FB track lies between two AVSS tracks, and the FB trunk between the AVSS and AVDD trunks, to keep stray
-capacitance across Cf low. The ports are labelled on the trunks at the top edge, IN and FB on separate
-trunks.
+the tracks on metal2, drains and sources on metal4, so stubs of one row never cross on one layer. The
+tracks and trunks of fc, cfgroup, IN, inputdrain and fold have 2 um of free space on either side, and
+fc is a 0.3 um track, to keep their stray capacitance low. Every FB track lies between two AVSS tracks.
+The ports are labelled on the trunks at the top edge, IN and FB on separate trunks.
+
+The source and drain columns of every transistor are drawn without the generator's full-length metal2,
+and fingers of 4 um and more have contacts over the middle half of the finger only. The strap of each
+terminal reaches its columns through a via1 of its own. This cuts the metal that faces across each gate
+to less than half, and with it the drain to source capacitance of the switches and the input transistor.
+The salicided diffusion carries the current to the contacts, so the added resistance is negligible.
 
 The device list, the row contents and the capacitor and resistor tables sit near the end of the script.
 A changed device of ``ip/core.spice`` is followed by editing its line in the ``mosfets`` table and, for
@@ -64,19 +82,18 @@ Kit workarounds
   EXTBlock over each resistor row and nSD equal to the rhigh pSD after Magic has written the GDS.
 - Resistors are drawn with ``bar 0``. The rhigh filter from nsinkref to nsink has no guard ring, so its
   nSD equals its pSD, and its body is the substrate.
-- The schematic's 89.4 um compensation capacitor exceeds the 5625 um2 limit of one MIM device (MIM.g),
-  so it is drawn as two parallel units of 63.2 um, 0.05 % less area.
 - A resistor end that joins its net only through the substrate leaves a node with infinite capacitance
   in Magic's extraction, and ext2spice then hangs. Every guard ring is tied to its supply in metal.
 
 Extraction for simulation
 -------------------------
 
-Magic extracts every finger as a device, 1439 in all. ``make extracted`` takes signoff's extraction of
+Magic extracts every finger as a device, 1392 in all. ``make extracted`` takes signoff's extraction of
 the layout and merges the fingers with equal terminals, width and length into one instance with ``m``
 (``layout/merge.tcl``). The finger width is kept, because the kit's hv MOS noise depends on it, and the
 kit scales mismatch with ``m``. Junction areas are averaged and every extracted capacitor is kept, so the
-merged netlist holds all of Magic's capacitance. Both configurations point the core's ``extracted`` key
+merged netlist holds all of Magic's capacitance. The units of Rf, Cf, Rpz and Cpz get their schematic
+names back (the Rf string is followed from fc to FB), because the pulse bench reads their values by name. Both configurations point the core's ``extracted`` key
 at ``build/layout/core_merged.spice``.
 
 The picture above is made by ``make plots`` (``layout/picture.py``), which renders the GDS with KLayout's
@@ -92,7 +109,9 @@ which LVS reports as an open. The loop bench breaks the core's charge loop betwe
 Tian's probe. The core is fed by the bias, level shifters, shaper and buffer of ``ip/`` (schematics) and
 loaded at PZ by the shaper, with the logic driven through the kit's sg13g2_buf_1 cells.
 
-The phase margin of the extracted core, in degrees, with the merged extraction:
+The last full run passed every check: DRC with no violation, LVS with 119 devices and 14 ports
+matched, the merged extraction accepted, and the fault caught by LVS. The phase margin of the extracted
+core (merged extraction, the other blocks as schematics), in degrees, from that run:
 
 .. list-table::
    :header-rows: 1
@@ -103,30 +122,122 @@ The phase margin of the extracted core, in degrees, with the merged extraction:
      - Physics mode
    * - tt
      - 20 pF
-     - 79.2
-     - 88.5
+     - 76.5
+     - 94.4
    * - tt
      - 120 pF
-     - 100.6
-     - 89.9
+     - 92.1
+     - 88.9
    * - ss_cold
+     - 20 pF
+     - 75.4
+     - 92.0
+   * - ss_cold
+     - 120 pF
+     - 91.4
+     - 89.1
+   * - ff_hot
      - 20 pF
      - 78.1
-     - 89.8
-   * - ss_cold
-     - 120 pF
-     - 98.6
-     - 90.5
-   * - ff_hot
-     - 20 pF
-     - 80.9
-     - 87.4
+     - 95.2
    * - ff_hot
      - 120 pF
-     - 103.9
-     - 89.6
+     - 93.8
+     - 88.9
 
-The extracted stray capacitance from FB to the other plate of the test-mode Cf is 43 fF (33 fF to
-cfgroup and 10 fF to fc), against the 10 to 25 fF that the plan counts in the unit ratio. It lengthens
-the test-mode Rf·Cf, and the test-mode residual at tt on a 100 pF pad rises from 0.6 % on the schematic
-to 3.6 % on the extracted core.
+Wiring capacitance
+------------------
+
+The total extracted capacitance of each net in the merged netlist, in fF, is listed by
+``tclsh layout/wiring.tcl build/layout/core_merged.spice`` after ``make extracted``. The first floorplan
+is the earlier drawing of this script, with the compensation capacitor of the previous schematic on FC
+and full-length metal2 on every transistor column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First floorplan
+     - Present floorplan
+   * - fc
+     - 631
+     - 270
+   * - IN
+     - 1520
+     - 1118
+   * - inputdrain
+     - 2158
+     - 800
+   * - fold
+     - 656
+     - 255
+   * - FB
+     - 313
+     - 170
+   * - cfgroup
+     - 303
+     - 185
+   * - cadd
+     - (not drawn)
+     - 1775
+   * - FB to cfgroup
+     - 33
+     - 12
+   * - FB to fc
+     - 10
+     - 8
+
+Of the 270 fF on fc, 57 fF is to cfgroup, which the idle switch ties to fc in test mode and which
+adds to Cf in physics mode. About 100 fF is the area and fringe capacitance of the metal5 bottom plates
+of the 20 Cf units, which no floorplan removes. The stray capacitance across the test-mode Cf (FB to
+cfgroup and fc) is 20 fF, about half of it in the Cf switch and most of the rest along the FB line of
+the test-mode unit, which runs beside a Cf column in the array.
+
+Channel pulse bench
+-------------------
+
+The channel's pulse bench was run on the merged extraction of the core, with every other block as its
+schematic, at the two ends of the corner and pad range:
+
+.. code-block:: sh
+
+   signoff sim signoff/arbpulse.toml pulse --corner ss_cold --at cdet=120p --samples 0 -j 1 --out build/signoff/pulse_ss120
+   signoff sim signoff/arbpulse.toml pulse --corner ff_hot --at cdet=20p --samples 0 -j 1 --out build/signoff/pulse_ff20
+
+Peaking times and residuals are given at low and then high gain, and the main gain at low gain. The CPU time
+is that of the whole command, measured with ``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold, 120 pF
+     - ff_hot, 20 pF
+     - Limit
+   * - peaking_physics (ns)
+     - 55.75, 56.75
+     - 41.25, 41.75
+     - 40 to 60
+   * - peaking_test (ns)
+     - 59.75, 60.75
+     - 41.75, 42.25
+     - 40 to 60
+   * - residual_physics (%)
+     - 3.29, 3.28
+     - 0.66, 0.85
+     - at most 8
+   * - residual_test (%)
+     - 3.84, 3.73
+     - 0.73, 0.71
+     - at most 8
+   * - main gain, 1 pC (mV)
+     - 120.7
+     - 134.9
+     - 107 to 160
+   * - CPU time (s)
+     - 159
+     - 129
+     -
+
+The test-mode peaking at ss_cold on a 120 pF pad misses its limit by 0.75 ns at high gain. At about
+0.6 ns for every 0.1 pF on FC, it needs some 130 fF less on fc and cfgroup together.
