@@ -107,16 +107,20 @@ proc terminal {channel net layer x y} {
 
 set gate_contact 0.34
 
+# Source and drain columns are drawn without their full-length metal2, and fingers of 4 um and more
+# have contacts over the middle half only. This halves the metal facing across each gate, which is most
+# of the drain to source capacitance of a wide switch. The straps take a via1 of their own.
 proc mos_cell {type w l nf} {
     global gate_contact
+    set coverage [expr {$w >= 4 ? 50 : 100}]
     return [generate sg13_hv_$type w $w l $l nf $nf guard 1 conn_gates 1 \
-        gate_to_polycont $gate_contact]
+        gate_to_polycont $gate_contact viasrc 0 viadrn 0 diffcov $coverage]
 }
 
 # devices: name type w l fingers drain gate source (drain on the even columns)
 set mosfets {
     xsink       nmos 8   0.45 72 fold      nsink     sinksrc
-    xcasc       nmos 10  0.45 20 fc        ncasc     fold
+    xcasc       nmos 10  0.45 10 fc        ncasc     fold
     xfol        nmos 10  0.45 10 AVDD      fc        drv
     xfolsink    nmos 10  2    40 drv       IBIAS     AVSS
     xref        nmos 10  2    2  IBIAS     IBIAS     AVSS
@@ -129,11 +133,11 @@ set mosfets {
     xoffref     nmos 2   0.45 1  IBIAS     EN_B      AVSS
     xoffsink    nmos 2   0.45 1  nsinkref  EN_B      AVSS
     xoffncasc   nmos 2   0.45 1  ncasc     EN_B      AVSS
-    xlcasc      pmos 10  0.45 40 fc        pcasc     load
+    xlcasc      pmos 10  0.45 20 fc        pcasc     load
     xload       pmos 10  1    40 load      pgate     AVDD
     xcfswitch   pmos 10  0.45 20 cfgroup   MODE_B    FB
     xrfswitch   pmos 10  0.45 10 rftap     MODE_B    FB
-    xcompswitch pmos 10  0.45 6  comp      MODE_B    AVDD
+    xcaddswitch pmos 10  0.45 20 IN        MODE_B    cadd
     xpre        pmos 10  0.45 2  fc        PRE_B     FB
     xpdiode     pmos 10  1    8  pbias     pbias     AVDD
     xpsink      pmos 10  1    16 nsinkref  pbias     AVDD
@@ -141,7 +145,7 @@ set mosfets {
     xpcin       pmos 6   1    1  pcin      pcin      AVDD
     xpcascref   pmos 8   1    1  pcascref  pcascref  AVDD
     xcfidle     pmos 1   0.45 1  cfgroup   MODE      fc
-    xcompidle   pmos 1   0.45 1  comp      MODE      fc
+    xcaddidle   pmos 1   0.45 1  cadd      MODE      AVDD
     xrst        pmos 1   0.45 1  fc        RST_B     FB
     xrstdummy   pmos 0.5 0.45 1  FB        RST       FB
     xclamp      pmos 4   0.45 1  fc        EN        AVDD
@@ -164,8 +168,17 @@ for {set row 1} {$row <= 2} {incr row} {
     set mosfet(xincasc$row) {pmos 10 0.45 100 fold pcin inputdrain}
 }
 
+# the physics input capacitance, 90 gates of 10 by 10 um in nine devices
+for {set unit 1} {$unit <= 9} {incr unit} {
+    set mosfet(xcadd$unit) {nmos 10 10 10 AVSS cadd AVSS}
+}
+
 # nets that carry the bias and signal currents get wide straps and one stub every ten columns
-set wide_nets {AVDD AVSS inputdrain fold sinksrc drv fc load}
+set wide_nets {AVDD AVSS inputdrain fold sinksrc drv load}
+
+# nets whose stray capacitance matters get space on either side of their tracks and trunks
+set quiet_nets {fc FB cfgroup IN inputdrain fold}
+set quiet_space 2.0
 
 # draws one transistor centred at (x, y) and records its terminals for the channel above
 proc draw_mos {name x y channel} {
@@ -199,13 +212,14 @@ proc draw_mos {name x y channel} {
     if {$nf == 1} {
         foreach k {0 1} net [list $drain $source] {
             set column [expr {$x + ($k - 0.5) * $pitch}]
+            via 1 $column $y {0.3 0.4} {0.4 0.4}
             via 2 $column $y {0.4 0.4} {0.4 0.4}
             via 3 $column $y
             terminal $channel $net m4 $column $y
         }
         return
     }
-    set offset [expr {min($w / 4.0, 2.5)}]
+    set offset [expr {min($w / 4.0, 1.2)}]
     foreach parity {0 1} net [list $drain $source] strap_y [list [expr {$y + $offset}] [expr {$y - $offset}]] {
         set strap_width [expr {$net in $wide_nets ? 1.0 : 0.4}]
         set first [expr {$x + ($parity - $nf / 2.0) * $pitch}]
@@ -213,6 +227,7 @@ proc draw_mos {name x y channel} {
         set count 0
         for {set k $parity} {$k <= $nf} {incr k 2} {
             set column [expr {$x + ($k - $nf / 2.0) * $pitch}]
+            via 1 $column $strap_y {0.3 0.5} {0.3 0.5}
             via 2 $column $strap_y {0.3 0.5} [list 0.4 $strap_width]
             if {$count % 5 == 0 && ($net in $wide_nets || $count == 0)} {
                 via 3 $column $strap_y [list 0.4 $strap_width] {0.4 0.4}
@@ -237,7 +252,7 @@ proc mos_width {name} {
 # channels of horizontal metal3 tracks, one track a net, in the order of the trunks
 
 set trunk_order {
-    AVSS FB AVDD IN pcin pcasc pgate nsink ncasc inputdrain fold fc drv PZ comp cfgroup rftap
+    AVSS FB AVDD IN pcin pcasc pgate nsink ncasc inputdrain fold fc drv PZ cfgroup cadd rftap
     IBIAS pbias pcascref nsinkref sinksrc ncascsrc sinkrefsrc load
     EN EN_B RST RST_B MODE MODE_B PRE PRE_B
 }
@@ -258,7 +273,7 @@ proc by_rank {a b} {
 
 # tracks from ybase up; FB gets an AVSS track on either side, so that no signal runs beside it
 proc allocate {channel nets ybase {margin 1.0}} {
-    global track_y track_pitch channels wide_nets
+    global track_y track_pitch channels wide_nets quiet_nets quiet_space
     set nets [lsort -unique $nets]
     set nets [lsort -command by_rank $nets]
     set order {}
@@ -274,9 +289,10 @@ proc allocate {channel nets ybase {margin 1.0}} {
     foreach entry $order {
         set net [lindex [split $entry :] 0]
         set width [expr {$net in $wide_nets ? 1.0 : 0.3}]
-        set y [expr {$y + $width / 2.0}]
+        set space [expr {$net in $quiet_nets && $net ne "FB" && $entry ne "AVSS:shield" ? $quiet_space : 0.0}]
+        set y [expr {$y + $space + $width / 2.0}]
         lappend tracks [list $entry [snap $y] $width]
-        set y [expr {$y + $width / 2.0 + $track_pitch - 0.3}]
+        set y [expr {$y + $width / 2.0 + $track_pitch - 0.3 + $space}]
     }
     set track_y($channel) $tracks
     lappend channels $channel
@@ -579,22 +595,33 @@ proc draw_array {x y down} {
     return [expr {$y + 7 * $array_pitch - ($array_pitch - 19.4)}]
 }
 
-# floorplan: trunks at the left, then from the bottom the capacitors, the resistors, the transistor rows
-# and the input block, each with its own channel of tracks
+# floorplan: trunks at the left, then from the bottom the bias rows, the capacitor array, the resistors,
+# the signal transistor rows and the input block, each with its own channel of tracks. The rows on FC
+# and cfgroup follow each other, so their trunks stay short.
 
 cellname create core
 load core
-set trunk_area 60.0
+set trunk_area 70.0
 set row_x [expr {$trunk_area + 4.0}]
 set y 2.0
 
-set y [allocate array {AVSS fc drv cfgroup PZ FB} $y]
-set y [expr {[draw_array $row_x [expr {$y + 7.0}] array] + 4.0}]
+proc transistor_rows {rows} {
+    global y
+    foreach {channel names} $rows {
+        set top [mos_row $names $channel [expr {$y + 1.0}]]
+        set y [allocate $channel [channel_nets $channel] [expr {$top + 0.5}]]
+    }
+}
+
+transistor_rows {
+    cadd1 {xcadd1 xcadd2} cadd2 {xcadd3 xcadd4} cadd3 {xcadd5 xcadd6} cadd4 {xcadd7 xcadd8} cadd5 xcadd9
+    nmos_small {xref xrefp xrefc xrefi xsinkref xncasc xbysink xoffref xoffsink xoffncasc}
+}
 
 # single capacitors: top net, bottom net, side
 set cap_rows {
-    caps1 {comp fc 63.2 comp fc 63.2 nsink AVSS 57.7 pcin AVDD 57.7}
-    caps2 {ncasc AVSS 51.6 pgate AVDD 40.0 pcasc AVDD 40.0}
+    caps1 {ncasc AVSS 51.6 pgate AVDD 40.0 pcasc AVDD 40.0}
+    caps2 {nsink AVSS 57.7 pcin AVDD 57.7}
 }
 foreach {channel caps} $cap_rows {
     set nets {}
@@ -611,6 +638,9 @@ foreach {channel caps} $cap_rows {
     set y [expr {$y + 3.5 + $height + 4.0}]
 }
 
+set y [allocate array {AVSS fc drv cfgroup PZ FB} $y]
+set y [expr {[draw_array $row_x [expr {$y + 7.0}] array] + 4.0}]
+
 # resistors
 set y [allocate resistors_below {rftap PZ} $y]
 set row_y [expr {$y + 1.0}]
@@ -626,18 +656,14 @@ foreach {net w l} {sinksrc 10 7.7 sinkrefsrc 1 29.2 ncascsrc 1 59} {
 }
 set y [allocate resistors [channel_nets resistors] [expr {$top + 0.5}]]
 
-# transistor rows
-foreach {channel names} {
-    nmos_large {xsink xcasc xfol xfolsink}
-    nmos_small {xref xrefp xrefc xrefi xsinkref xncasc xbysink xoffref xoffsink xoffncasc}
-    pmos_large {xlcasc xload xcfswitch xrfswitch xcompswitch xpre}
-    pmos_small {xpdiode xpsink xpcasc xpcin xpcascref xcfidle xcompidle xrst xrstdummy xclamp
+# signal rows, devices on FC first
+transistor_rows {
+    nmos_large {xcasc xfol xsink xfolsink}
+    pmos_small {xrst xclamp xcfidle xrstdummy xcaddidle xpdiode xpsink xpcasc xpcin xpcascref
                 xbysinkp xbyload xbypcasc xoffpbias xoffpcin xoffpcasc}
+    pmos_large {xlcasc xpre xcfswitch xrfswitch xcaddswitch xload}
     input1 xin1 input2 xin2 input3 xin3 input4 xin4 input5 xin5 input6 xin6 input7 xin7 input8 xin8
     cascode1 xincasc1 cascode2 xincasc2
-} {
-    set top [mos_row $names $channel [expr {$y + 1.0}]]
-    set y [allocate $channel [channel_nets $channel] [expr {$top + 0.5}]]
 }
 set layout_top $y
 
@@ -661,8 +687,10 @@ array set trunk_span {}
 set x 1.0
 foreach net $trunk_nets {
     set width [expr {$net in {AVDD AVSS} ? 3.0 : 0.4}]
+    set space [expr {$net in $quiet_nets ? $quiet_space : 0.0}]
+    set x [expr {$x + $space}]
     set trunk_x($net) [list [snap [expr {$x + $width / 2.0}]] $width]
-    set x [expr {$x + $width + 0.6}]
+    set x [expr {$x + $width + 0.6 + $space}]
 }
 if {$x > $trunk_area} {
     error "trunks need [snap $x] um, more than the $trunk_area um kept for them"
