@@ -2,8 +2,8 @@
 * Each bench drives clock_source with bursts of the same 40 MHz grid that cover every wake up to READY and
 * a few clocks after each sleep request. The sequencer holds its outputs between bursts, and the clock's
 * edges would otherwise set most of the time steps of the run.
+* The clock has no capacitance: 50 fF behind 50 Ohm forced time steps of a few ps at every edge.
 rclock clock_source clock 50
-cclock clock 0 50f
 vrst_n rst_n_source 0 pwl(0 0 40n 0 41n {dvdd})
 rrst_n rst_n_source rst_n 50
 crst_n rst_n 0 50f

@@ -50,7 +50,9 @@ xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse
 
 .control
 save v(out) v(ready)
-tran 1n 77.7u 0 2n
+* Steps of up to 5 ns moved the probe heights by at most 0.3 % of the settled height against 2 ns
+* (tt, 120 pF), and take 0.63 times the CPU time.
+tran 1n 77.7u 0 5n
 set tran_plot = $curplot
 linearize v(out)
 set grid_plot = $curplot

@@ -1,10 +1,13 @@
 .subckt shaper PZ VG SUM SOUT VREF AVDD AVSS IBIAS EN EN_B RST RST_B GAIN GAIN_B
 
 * shaping network units
-* The CR is Cpz with Ri and Rpz, 55 ns at tt on cap_cmim. The RC sits after the amplifier, Rb into an hv mos
-* gate capacitance of 3.5 pF, 28 ns at tt, and moves only 1.06 and 0.94 over the corners, against 1.20 and
-* 0.82 for rppd with cap_cmim. Rs over Ri gives 128 mV/pC at low gain. Cs only keeps the loop stable.
-.param ri_length=27.1u rs_unit_length=21.4u cs_unit_side=3.2u
+* The CR is Cpz with Rpz and Ri, 55 ns at tt. The RC sits after the amplifier, Rb into an hv mos gate
+* capacitance of 3.5 pF, 27 ns at tt. Ri and Rb are rsil, whose sheet and temperature coefficient cancel at
+* the corners (0.975 at ss_cold, 1.015 at ff_hot), so the RC moves 1.01 and 0.97 and the CR 1.10 and 0.89,
+* against 1.06, 0.94 and 1.20, 0.82 with rppd. Rs over Ri gives 128 mV/pC at low gain at tt, and its
+* rppd against rsil moves the gain 1.12 and 0.90, which partly cancels the gain's own corner spread.
+* Cs only keeps the loop stable.
+.param rs_unit_length=21.4u cs_unit_side=3.2u
 
 * reference and bias
 * 5 um fingers at l = 2 um keep the node 0.8 v up at ff_hot
@@ -45,7 +48,8 @@ xcomp_r second comp AVSS rppd w=1u l=3u
 xcomp_c comp shaped cap_cmim w=15.22u l=15.22u
 
 * input resistor
-xri PZ SUM AVSS rppd w=1u l={ri_length}
+* 7.0 kohm
+xri PZ SUM AVSS rsil w=0.5u l=517.2u b=0
 
 * feedback resistor, second half shorted at low gain
 xrs1 shaped rs1 AVSS rppd w=1u l={rs_unit_length}
@@ -99,8 +103,8 @@ xsleep_pcas pcas EN AVDD AVDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps
 xsleep_sout SOUT EN AVDD AVDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output rc
-* 7.9 kohm into 3.5 pF: 28 ns at tt
-xrb shaped SOUT AVSS rppd w=1u l=30.4u
+* 7.5 kohm into 3.5 pF: 27 ns at tt, set for the middle of the peaking window
+xrb shaped SOUT AVSS rsil w=0.5u l=554u b=0
 * The capacitance is a pmos gate on SOUT in series with an nmos gate to AVSS, both far in inversion over the
 * whole swing. Returned to AVSS, its charging current stays out of AVDD, which the pad reads as input charge.
 * 16 gates of 10 x 10 um each, 7 pF a side

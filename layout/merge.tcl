@@ -65,60 +65,6 @@ proc number {value} {
     error "can't read the number $value"
 }
 
-# The pulse bench reads Rf, Cf, Rpz and Cpz by their schematic names, so those units get them back:
-# the Rf string is followed from fc to FB, and the MIM units are told apart by their plates.
-proc rename_pole_zero {lines} {
-    set rf {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 4] eq "rppd" && "w=0.5u" in $words && "l=48.96u" in $words} {
-            lappend rf [lindex $words 0] [lrange $words 1 2]
-        }
-    }
-    array set name {}
-    set node fc
-    for {set unit 1} {$unit <= 20} {incr unit} {
-        set found ""
-        foreach {device ends} $rf {
-            if {![info exists name($device)] && $node in $ends && "drv" ni $ends} {
-                set found $device
-                break
-            }
-        }
-        if {$found eq ""} {
-            puts stderr "the Rf string breaks after unit [expr {$unit - 1}], no pole-zero names given"
-            return $lines
-        }
-        set name($found) xrf$unit
-        set ends [dict get $rf $found]
-        set node [lindex $ends [expr {[lindex $ends 0] eq $node}]]
-    }
-    if {$node ne "FB"} {
-        puts stderr "the Rf string ends on $node, not FB, no pole-zero names given"
-        return $lines
-    }
-    array set count {cf 1 cpz 0}
-    set renamed {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set device [lindex $words 0]
-        if {[info exists name($device)]} {
-            set words [lreplace $words 0 0 $name($device)]
-        } elseif {[lindex $words 3] eq "cap_cmim"} {
-            switch -- [lrange $words 1 2] {
-                {FB fc} {set words [lreplace $words 0 0 xcf1]}
-                {cfgroup fc} {set words [lreplace $words 0 0 xcf[incr count(cf)]]}
-                {PZ drv} {set words [lreplace $words 0 0 xcpz[incr count(cpz)]]}
-            }
-        } elseif {[lindex $words 4] eq "rppd" && [lrange $words 1 2] eq {drv PZ}} {
-            set words [lreplace $words 0 0 xrpz]
-        }
-        lappend renamed [expr {$words eq [regexp -all -inline {\S+} $line] ? $line : [join $words]}]
-    }
-    return $renamed
-}
-set output [rename_pole_zero $output]
-
 set index 0
 set channel [open $target w]
 foreach line $output {

@@ -25,8 +25,8 @@ foreach line $lines {
     if {[string match -nocase x* [lindex $words 0]]} {
         if {[lindex $words 3] eq "cap_cmim"} {
             lappend caps [list $index [lsort [lrange $words 1 2]]]
-        } elseif {[lindex $words 4] eq "rppd"} {
-            lappend resistors [list $index [lrange $words 1 2]]
+        } elseif {[lindex $words 4] in {rppd rhigh}} {
+            lappend resistors [list $index [lrange $words 1 2] [lindex $words 4]]
         }
     }
     incr index
@@ -84,8 +84,8 @@ set used {}
 for {set unit 1} {$unit <= 20} {incr unit} {
     set next {}
     foreach device $resistors {
-        lassign $device index nets
-        if {$index in $used || $node ni $nets} {
+        lassign $device index nets model
+        if {$index in $used || $node ni $nets || $model ne "rppd"} {
             continue
         }
         lappend next $index [lindex [lsearch -inline -all -not -exact $nets $node] 0]

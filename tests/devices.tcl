@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tests/devices.tcl [file.spice ...]
 #
-# Every element of a leaf block must be a kit device: sg13_hv MOS with its junction areas written, rppd or
-# rhigh, cap_cmim, or the kit's wire load cparasitic. The channel top may also instantiate the leaves.
+# Every element of a leaf block must be a kit device: sg13_hv MOS with its junction areas written, rppd,
+# rhigh or rsil, cap_cmim, or the kit's wire load cparasitic. The channel top may also instantiate the leaves.
 # Sign-off of kind models does not check this, so the project does.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set leaves {core shaper buffer bias levelshift}
-set devices {sg13_hv_nmos sg13_hv_pmos rppd rhigh cap_cmim cparasitic}
+set devices {sg13_hv_nmos sg13_hv_pmos rppd rhigh rsil cap_cmim cparasitic}
 
 proc read_lines {path} {
     set channel [open $path r]

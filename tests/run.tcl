@@ -101,16 +101,31 @@ proc expand {path} {
     return [join $lines \n]
 }
 
-proc run_case {path} {
+proc prepare_case {path} {
     global root
     set name [file rootname [file tail $path]]
     set folder [file join $root build tests $name]
     file mkdir $folder
     write_file [file join $folder .spiceinit] "[spiceinit]\n"
     write_file [file join $folder deck.sp] "* test $name\n[header]\n[expand [file normalize $path]]\n.end\n"
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp >& log.txt} message]
-    cd $root
+    return $folder
+}
+
+# ngspice on one case in its folder, in the background; the channel gives the exit status at its end
+proc start_case {folder} {
+    return [open |[list sh -c {cd "$1" && ngspice -b deck.sp > log.txt 2>&1; echo $?} sh $folder] r]
+}
+
+proc finish_case {channel} {
+    set status [string trim [read $channel]]
+    close $channel
+    if {![string is integer -strict $status]} {
+        return [list 1 "no exit status from ngspice"]
+    }
+    return [list $status "ngspice exited with $status"]
+}
+
+proc judge_case {path folder status message} {
     set log [read_file [file join $folder log.txt]]
     lassign [expectations [read_file $path]] expected must_fail absent
     set problems [errors $log]
@@ -176,10 +191,27 @@ if {[llength $cases] == 0} {
     set cases [lsort [glob [file join tests cases *.sp]]]
 }
 set listed [misses]
+set jobs [expr {[info exists ::env(TEST_JOBS)] ? $::env(TEST_JOBS) : 8}]
+set running {}
+array set outcome {}
+foreach path $cases {
+    set folder [prepare_case $path]
+    if {[llength $running] >= $jobs} {
+        set running [lassign $running oldest]
+        lassign $oldest old_path old_folder channel
+        set outcome($old_path) [judge_case $old_path $old_folder {*}[finish_case $channel]]
+    }
+    lappend running [list $path $folder [start_case $folder]]
+}
+foreach job $running {
+    lassign $job path folder channel
+    set outcome($path) [judge_case $path $folder {*}[finish_case $channel]]
+}
+
 set failed 0
 foreach path $cases {
     set name [file rootname [file tail $path]]
-    lassign [run_case $path] passed text
+    lassign $outcome($path) passed text
     if {$passed} {
         puts "pass $name: $text"
     } elseif {[dict exists $listed $name]} {
