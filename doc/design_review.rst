@@ -21,8 +21,9 @@ the benches of ``signoff/arbpulse.toml``; every figure they give today is from t
    * - The preamplifier pole adds 2.6 to 4.5 ns, and a 47.5 ns passive nominal peaks above 60 ns at
        ss_cold.
      - high
-     - Passive nominal 39.1 ns. The physics rise is slowed by 12 pF on FC to match the test-mode rise, so
-       one nominal serves both modes (see the failures document).
+     - Peaking timed from the centre of the charge. The first channel slowed the physics rise by 12 pF on
+       FC to match the test-mode rise. Since the second round the passive peak is 40.4 ns at tt and the
+       physics loop is compensated on IN (second round, first row).
      - pulse: peaking_physics, peaking_test at every corner and gain
    * - In sleep the follower drives Rpz, Ri and Rs into a held shaper output (120 uA at ff_hot).
      - high
@@ -37,7 +38,8 @@ the benches of ``signoff/arbpulse.toml``; every figure they give today is from t
    * - The OUT window at ff_hot is 0.90 V for a 0.89 V pulse, and the 6 pC top passes the buffer pair's
        range.
      - medium
-     - A mirrored current into SUM sets SOUT's baseline 0.33 to 0.39 V below VREF, the same at both gains.
+     - Current sources into SUM set the shaper's baseline below VREF, one of two dropped at high gain, so the
+       baseline is the same at both gains.
      - linearity and pulse residual_physics at ff_hot
    * - Switching Ri by mode gave 58 ns in test mode; doubling Rs alone gave 66 ns at high gain.
      - high
@@ -86,10 +88,11 @@ round, with the same columns. Figures are given in the README's results table, e
    * - The pad-dependent rise was written without Ct/gm (2.87 ns at 120 pF), and a delay that scales with the
        passives moves both bounds on the passive nominal together, so it cannot close the peaking window.
      - high
-     - The RC of the shaper is an hv MOS gate capacitance behind the shaper amplifier, whose product with rppd
-       moves 1.06 and 0.94 over the corners, and the physics loop is compensated by a switched gate
-       capacitance on IN, whose delay does not grow with the pad. The cascodes on FC were halved. The active
-       delay A at each pad and corner is tabled in the failures document.
+     - The RC of the shaper is an hv MOS gate capacitance behind the shaper amplifier, and Ri and Rb are
+       rsil, whose sheet and temperature coefficient cancel at the corners, so the passive peak moves only
+       from 39.0 to 41.4 ns. The physics loop is compensated by a switched gate capacitance on IN, whose
+       delay does not grow with the pad, and the cascodes on FC were halved. The active delay A at each pad
+       and corner is tabled in the failures document.
      - pulse: peaking rows on 20, 100 and 120 pF at every corner and gain
    * - A MOS capacitor as Cs between SUM and SOUT crosses zero bias on every pulse.
      - high

@@ -60,65 +60,77 @@ Once the peaking rows covered 20, 100 and 120 pF, the first channel peaked at 36
 made that growth. The 12 pF physics compensation on FC slowed the rise in proportion to the pad. About 0.7 pF
 of cascode, switch and follower capacitance on FC cost 6 ns per pF in test mode on 120 pF at ss_cold. The
 1 Ohm supply of the benches turned every signal current drawn from AVDD into input charge, because IN
-follows AVDD while the pad returns to AVSS.
+follows AVDD while the pad returned to AVSS.
 
-The RC of the shaper is now an hv MOS gate capacitance after the amplifier, whose product with rppd moves by
-only 1.06 and 0.94, and the physics loop is compensated by a capacitance on IN instead of FC. The section
-below gives the figures.
-
-Peaking over the pad range
---------------------------
-
-The peak at OUT lies near k·P + A, where P is the peak of the passive network alone, k its corner factor and A
-the active delay. The CR is Cpz with Ri and Rpz on cap_cmim, because Cpz must track Cf. The RC is Rb into a
-pmos and an nmos gate capacitance after the shaper amplifier, and rppd times that capacitance moves by 1.06 and
-0.94 between ss_cold and ff_hot. The passive peak therefore moves by 1.12 and 0.88 against typical, a ratio of
-1.27, where the first channel's network, all rppd and cap_cmim, moved by 1.455.
-
-The passive peaks come from an analysis deck that is not part of the repository. It holds the same kit
-resistor, cap_cmim and MOS units as the channel, with ideal amplifiers in place of the transistor ones: a
-voltage-controlled source of gain 10^6 for the charge amplifier, unity gain for the follower, and a
-transconductor of 10 GHz gain-bandwidth for the shaper, which resistive feedback needs to stay stable. The MOS
-gates are biased at the voltages that they see in the channel (2.27 to 2.30 V between gate and channel). The
-charge is the bench's 10 ns pulse centred at 105.5 ns, and each corner's model libraries and temperature are
-those of the sign-off corner. The passive peak is 41.3 to 41.5 ns at tt, 46.3 to 46.5 ns at ss_cold and 36.5
-to 36.6 ns at ff_hot over the four mode and gain settings.
-
-The table gives the peaking time at OUT and A, in ns, from the pulse bench on the schematic
-(``signoff sim signoff/arbpulse.toml pulse --corner CORNER --at cdet=PAD --samples 0 -j 1 --out build/signoff/NAME``).
-A is the peaking time less the passive peak of the same mode and gain at the same corner. The bench reads the
-peak on a 0.5 ns time step, so a single figure carries about 0.25 ns of rounding.
-
-======= ====== ============ ============= ============= =============
-Corner  Pad    Physics, low Physics, high Test, low     Test, high
-======= ====== ============ ============= ============= =============
-tt      20 pF  46.75 / 5.33 47.75 / 6.42  46.75 / 5.27  47.25 / 5.87
-tt      100 pF 49.25 / 7.83 49.75 / 8.42  50.75 / 9.27  51.25 / 9.87
-tt      120 pF 49.75 / 8.33 50.75 / 9.42  51.75 / 10.27 52.25 / 10.87
-ss_cold 20 pF  52.75 / 6.33 53.75 / 7.48  52.75 / 6.27  53.75 / 7.37
-ss_cold 100 pF 55.25 / 8.83 56.25 / 9.98  57.25 / 10.77 57.75 / 11.37
-ss_cold 120 pF 55.75 / 9.33 56.75 / 10.48 58.25 / 11.77 58.75 / 12.37
-ff_hot  20 pF  41.25 / 4.67 41.75 / 5.27  41.25 / 4.63  41.75 / 5.23
-ff_hot  100 pF 43.25 / 6.67 43.75 / 7.27  45.25 / 8.63  45.25 / 8.73
-ff_hot  120 pF 43.75 / 7.17 44.25 / 7.77  46.25 / 9.63  45.75 / 9.23
-======= ====== ============ ============= ============= =============
-
-A runs from 4.6 ns (20 pF, ff_hot) to 12.4 ns (120 pF, ss_cold), against 4.4 to 14.4 ns in the first channel
-on the same bench and deck, and the peaking stays 1.25 ns inside each end of the window. With a supply of 1 mOhm in place of the bench's 1 Ohm,
-test mode on 120 pF at ss_cold peaks 1 to 2 ns earlier, so part of the remaining growth is the follower's signal
-current in AVDD.
-
-Three designs were tried before this one was kept:
+Four designs were tried before the present one:
 
 - MOS RC between the follower and the pole-zero network, driving Cpz through a resistor, with the shaper's Cs
   removed. The interaction of the ladder with Cpz split the two poles, the passive tail at 330 ns reached 4 to
   8 %, the shaper loop had about 30 degrees, and the operating point failed at ss_cold.
 - The same RC buffered by a pmos and an nmos source follower, with the VREF replica extended by copies of both.
   Peaking 41.75 to 58.75 ns over the three pads and corners, gain, residual and nonlinearity held, but the ENC
-  was 0.67 fC at tt (section above on the noise of an RC ahead of the amplifier).
+  was 0.67 fC at tt (section below on the noise of an RC ahead of the amplifier).
 - The RC after the shaper amplifier with a pmos gate capacitance to AVDD and an uncascoded output source.
   The ENC returned to 0.40 fC at tt, but test mode on 120 pF at ss_cold peaked at 64.55 ns, because of the
-  signal current in AVDD (section above).
+  signal current in AVDD (section below).
+- The RC after the amplifier as a pmos and an nmos gate in series, the output source cascoded, the physics
+  compensation moved from FC to a switched capacitance on IN, the cascodes on FC halved, with Ri and Rb in
+  rppd. The schematic peaked from 40.75 ns (20 pF, ff_hot) to 58.75 ns (120 pF, ss_cold). The drawn core
+  added 0.3 pF of wiring to FC and cfgroup, and test mode on 120 pF at ss_cold then peaked at 60.75 ns at
+  high gain.
+
+Peaking over the pad range
+--------------------------
+
+The peak at OUT lies near P + A, where P is the peak of the passive network alone and A the active delay.
+The CR is Cpz with Rpz and Ri, and Cpz must be cap_cmim to track Cf. The RC is Rb into a pmos and an nmos
+gate capacitance behind the shaper amplifier. Ri and Rb are rsil, whose sheet spread and temperature
+coefficient cancel at the sign-off corners (0.975 at ss_cold and 1.015 at ff_hot against typical, where rppd
+moves 1.092 and 0.910). By those factors the CR time constant moves by 1.10 and 0.89 and the RC by 1.01 and
+0.97, and P moves from 39.0 ns at ff_hot to 41.4 ns at ss_cold, where the same network with Ri and Rb in rppd
+moved from 36.5 to 46.5 ns in the earlier analysis. Nearly all of the spread of the peaking time is now A, and
+the window holds A from 4.7 to 15 ns.
+
+P comes from the passive bench, ``benches/passive.sp``, which holds the same kit units as the channel around
+ideal amplifiers: a voltage-controlled source of gain 10^6 for the charge amplifier and a transconductor of
+10 GHz gain-bandwidth for the shaper, which resistive feedback needs to stay stable. Its sizes are copies of
+those in the blocks. The charge is the pulse bench's 10 ns pulse centred at 105.5 ns::
+
+    signoff sim signoff/arbpulse.toml passive --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/signoff/passive
+
+======= ============ ============= ========= ==========
+Corner  Physics, low Physics, high Test, low Test, high
+======= ============ ============= ========= ==========
+tt      40.43        40.33         40.48     40.38
+ss_cold 41.28        41.18         41.38     41.28
+ff_hot  39.03        38.93         39.08     38.98
+======= ============ ============= ========= ==========
+
+The passive peaks P above are in ns.
+
+The table gives the peaking time at OUT and A, in ns, on the extracted core, from the pulse runs of
+``signoff run signoff/arbpulse.toml -j 5 --out build/signoff/full`` on 2026-12-21 (merged extraction of
+the core, the other blocks as schematics). A is the peaking time less P of the same mode and gain at the
+same corner. The bench reads the peak on a 0.5 ns time step, so a single figure carries about 0.25 ns of
+rounding.
+
+======= ====== ============= ============= ============= =============
+Corner  Pad    Physics, low  Physics, high Test, low     Test, high
+======= ====== ============= ============= ============= =============
+tt      20 pF  45.75 / 5.33  46.75 / 6.42  46.25 / 5.77  47.25 / 6.88
+tt      100 pF 48.25 / 7.83  48.75 / 8.42  51.25 / 10.77 52.25 / 11.88
+tt      120 pF 48.75 / 8.33  49.75 / 9.42  52.75 / 12.27 53.25 / 12.88
+ss_cold 20 pF  47.75 / 6.48  49.25 / 8.08  48.25 / 6.88  49.25 / 7.98
+ss_cold 100 pF 50.25 / 8.98  51.75 / 10.58 53.75 / 12.38 54.75 / 13.48
+ss_cold 120 pF 50.75 / 9.48  52.25 / 11.08 54.75 / 13.38 56.25 / 14.98
+ff_hot  20 pF  43.75 / 4.73  44.25 / 5.33  44.25 / 5.17  44.75 / 5.77
+ff_hot  100 pF 45.75 / 6.73  46.25 / 7.33  48.75 / 9.67  49.25 / 10.27
+ff_hot  120 pF 46.25 / 7.23  46.75 / 7.83  50.25 / 11.17 50.75 / 11.77
+======= ====== ============= ============= ============= =============
+
+A runs from 4.7 ns (20 pF, ff_hot, physics mode at low gain) to 15.0 ns (120 pF, ss_cold, test mode at high
+gain). The peaking time runs from 43.75 to 56.25 ns, 3.75 ns inside each end of the window. Test mode grows
+faster with the pad than physics mode, because its rise carries the capacitance on FC times Ct/Cf.
 
 Operating point lost after small changes
 ----------------------------------------
@@ -150,13 +162,13 @@ Signal current in AVDD from the shaper output
 ---------------------------------------------
 
 With the RC after the amplifier, the amplifier output carries the CR pulse, about twice the height of the
-output pulse. Two paths then put a signal current into AVDD, which the bench's 1 Ohm supply turns into input
-charge through the pad: the drain-gate capacitance of the 400 um output source coupled the swing into pbias,
+output pulse. Two paths then put a signal current into AVDD, which the benches' former 1 Ohm supply, with the pad
+returned to AVSS, turned into input charge: the drain-gate capacitance of the 400 um output source coupled the swing into pbias,
 which moved every pmos source of the shaper, and a MOS capacitor returned to AVDD carried its own charging
 current. Test mode on 120 pF at ss_cold peaked 2.8 ns later at high gain than with a supply of 1 mOhm. The
 output source is now cascoded, and the RC capacitance is a pmos gate in series with an nmos gate to AVSS. The
-follower's own signal current still flows in AVDD, and test mode on 120 pF at ss_cold peaks 1 to 2 ns later
-with the bench's 1 Ohm than with 1 mOhm.
+pad now returns to AVDD at the decoupling and the supply's source resistance is at most 0.1 Ohm (README,
+port table), so the pad's capacitance no longer turns a movement of AVDD into input charge.
 
 Measurement faults in the benches
 ---------------------------------

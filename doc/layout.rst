@@ -92,9 +92,10 @@ Magic extracts every finger as a device, 1392 in all. ``make extracted`` takes s
 the layout and merges the fingers with equal terminals, width and length into one instance with ``m``
 (``layout/merge.tcl``). The finger width is kept, because the kit's hv MOS noise depends on it, and the
 kit scales mismatch with ``m``. Junction areas are averaged and every extracted capacitor is kept, so the
-merged netlist holds all of Magic's capacitance. The units of Rf, Cf, Rpz and Cpz get their schematic
-names back (the Rf string is followed from fc to FB), because the pulse bench reads their values by name. Both configurations point the core's ``extracted`` key
-at ``build/layout/core_merged.spice``.
+merged netlist holds all of Magic's capacitance. ``layout/names.tcl`` then gives the units of Rf, Cf, Rpz
+and Cpz their schematic names back (the Rf string is followed from fc to FB), because the pulse bench reads
+their values by name, and it stops the build when a unit is missing. Both configurations point the core's
+``extracted`` key at ``build/layout/core_merged.spice``.
 
 The picture above is made by ``make plots`` (``layout/picture.py``), which renders the GDS with KLayout's
 Python module in the kit's layer colours.
@@ -193,51 +194,14 @@ of the 20 Cf units, which no floorplan removes. The stray capacitance across the
 cfgroup and fc) is 20 fF, about half of it in the Cf switch and most of the rest along the FB line of
 the test-mode unit, which runs beside a Cf column in the array.
 
-Channel pulse bench
--------------------
+Channel on the extracted core
+-----------------------------
 
-The channel's pulse bench was run on the merged extraction of the core, with every other block as its
-schematic, at the two ends of the corner and pad range:
+Every bench of ``signoff/arbpulse.toml`` simulates the merged extraction of the core, with the other blocks
+as schematics. The figures are in the README's results table. A pulse run took 1.3 to 1.4 times the CPU time of
+the schematic run at the same corner and pad (158 against 115 s of user time at ss_cold on 120 pF, and 128
+against 100 s at ff_hot on 20 pF, each with other runs on the machine).
 
-.. code-block:: sh
-
-   signoff sim signoff/arbpulse.toml pulse --corner ss_cold --at cdet=120p --samples 0 -j 1 --out build/signoff/pulse_ss120
-   signoff sim signoff/arbpulse.toml pulse --corner ff_hot --at cdet=20p --samples 0 -j 1 --out build/signoff/pulse_ff20
-
-Peaking times and residuals are given at low and then high gain, and the main gain at low gain. The CPU time
-is that of the whole command, measured with ``/usr/bin/time``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss_cold, 120 pF
-     - ff_hot, 20 pF
-     - Limit
-   * - peaking_physics (ns)
-     - 55.75, 56.75
-     - 41.25, 41.75
-     - 40 to 60
-   * - peaking_test (ns)
-     - 59.75, 60.75
-     - 41.75, 42.25
-     - 40 to 60
-   * - residual_physics (%)
-     - 3.29, 3.28
-     - 0.66, 0.85
-     - at most 8
-   * - residual_test (%)
-     - 3.84, 3.73
-     - 0.73, 0.71
-     - at most 8
-   * - main gain, 1 pC (mV)
-     - 120.7
-     - 134.9
-     - 107 to 160
-   * - CPU time (s)
-     - 159
-     - 129
-     -
-
-The test-mode peaking at ss_cold on a 120 pF pad misses its limit by 0.75 ns at high gain. At about
-0.6 ns for every 0.1 pF on FC, it needs some 130 fF less on fc and cfgroup together.
+With the shaper of that time, whose Ri and Rb were rppd, this floorplan peaked at 60.75 ns in test mode on
+120 pF at ss_cold at high gain, 0.75 ns past the limit, while the schematic peaked at 58.75 ns. The
+failures document gives the change that closed it.
