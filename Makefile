@@ -57,10 +57,11 @@ supply: all
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc
 CROSSING_BENCHES := loop startup pulse
+CROSSING_JOBS ?= 4
 
-crossings: all
+crossings: all layout extracted
 	signoff sim crossings/arbpulse.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --at cdet=20p,120p \
-		--samples 0 -j 2 --out $(BUILD)/crossings
+		--samples 0 -j $(CROSSING_JOBS) --out $(BUILD)/crossings
 
 # every configuration, whole, then the open items
 signoff: all layout extracted

@@ -4,10 +4,10 @@
 
 .param cdet=100p
 
-* KLU finds every operating point of this bench directly. With the sparse solver the awake operating point after
-* a change of mode failed at ss_cold, and the transient operating point that ngspice then falls back on did not
-* always converge, depending on the supply's decoupling.
-.options klu
+* The sparse solver is used, as in the other benches. KLU, taken up when the sparse solver lost an operating
+* point at ss_cold in an earlier channel, lost the enabled step at ss_cold on 20 and 100 pF pads with the drawn
+* core, and a gmin of 1e-10 S with KLU lost every step at tt. The sparse solver gave the same margins to
+* 0.01 degree at the nine corner and pad points with no failed step.
 
 * asleep, test mode at low gain
 venable enable_in 0 0

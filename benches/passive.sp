@@ -43,7 +43,7 @@ xrf20 rf19 in 0 rppd w=0.5u l=48.96u b=0
 .subckt shaper_low drv out
 xrpz drv pz 0 rppd w=0.5u l=48.96u b=0
 xcpz pz drv cap_cmim w=18.2u l=18.2u m=20
-xri pz sum 0 rsil w=0.5u l=517.2u b=0
+xri pz sum 0 rppd w=1u l=27.1u
 gamp 0 amp_internal baseline sum 1
 ramp amp_internal 0 10k
 camp amp_internal 0 15.9p
@@ -64,7 +64,7 @@ vsupply supply 0 {vdd}
 .subckt shaper_high drv out
 xrpz drv pz 0 rppd w=0.5u l=48.96u b=0
 xcpz pz drv cap_cmim w=18.2u l=18.2u m=20
-xri pz sum 0 rsil w=0.5u l=517.2u b=0
+xri pz sum 0 rppd w=1u l=27.1u
 gamp 0 amp_internal baseline sum 1
 ramp amp_internal 0 10k
 camp amp_internal 0 15.9p

@@ -90,7 +90,7 @@ round, with the same columns. Figures are given in the README's results table, e
      - high
      - The RC of the shaper is an hv MOS gate capacitance behind the shaper amplifier, and Ri and Rb are
        rsil, whose sheet and temperature coefficient cancel at the corners, so the passive peak moves only
-       from 39.0 to 41.4 ns. The physics loop is compensated by a switched gate capacitance on IN, whose
+       from 38.9 to 41.4 ns. The physics loop is compensated by a switched gate capacitance on IN, whose
        delay does not grow with the pad, and the cascodes on FC were halved. The active delay A at each pad
        and corner is tabled in the failures document.
      - pulse: peaking rows on 20, 100 and 120 pF at every corner and gain

@@ -87,9 +87,9 @@ The CR is Cpz with Rpz and Ri, and Cpz must be cap_cmim to track Cf. The RC is R
 gate capacitance behind the shaper amplifier. Ri and Rb are rsil, whose sheet spread and temperature
 coefficient cancel at the sign-off corners (0.975 at ss_cold and 1.015 at ff_hot against typical, where rppd
 moves 1.092 and 0.910). By those factors the CR time constant moves by 1.10 and 0.89 and the RC by 1.01 and
-0.97, and P moves from 39.0 ns at ff_hot to 41.4 ns at ss_cold, where the same network with Ri and Rb in rppd
-moved from 36.5 to 46.5 ns in the earlier analysis. Nearly all of the spread of the peaking time is now A, and
-the window holds A from 4.7 to 15 ns.
+0.97, and P moves from 38.9 ns at ff_hot to 41.4 ns at ss_cold. The same bench with Ri and Rb in rppd at
+their earlier sizes (1 by 27.1 um and 1 by 30.4 um) gives 36.5 to 46.4 ns. Nearly all of the spread of the
+peaking time is now A, and the window holds A from 4.7 to 15 ns.
 
 P comes from the passive bench, ``benches/passive.sp``, which holds the same kit units as the channel around
 ideal amplifiers: a voltage-controlled source of gain 10^6 for the charge amplifier and a transconductor of
@@ -141,6 +141,17 @@ removing a switched capacitor. With ideal level shifters every such variant conv
 the level shifter, 1/1 um against an 8/0.45 um pull-down at a DVDD of 1.08 V, left the latch close to balanced
 at ss_cold. At 1/2 um the operating points of the pulse, linearity and loop benches converge at every corner
 and pad.
+
+Loop bench operating point on the drawn core
+--------------------------------------------
+
+With the extracted core the loop bench lost its enabled operating point step (ENABLE high, PRECHARGE and
+RESET still closed) at ss_cold on 20 and 100 pF pads: gmin and source stepping failed, and the transient
+operating point stopped with a time step too small. The later steps converged, and the margins were right,
+but the run reported errors and its rows were voided. The bench had used KLU since an earlier channel lost an
+operating point at ss_cold with the sparse solver. A gmin of 1e-10 S with KLU mended ss_cold and lost every
+step at tt. The bench is back on the sparse solver, which found every step at the nine corner and pad points
+and gave the same margins to 0.01 degree.
 
 Noise of an RC ahead of the amplifier
 -------------------------------------

@@ -2,12 +2,11 @@
 
 * shaping network units
 * The CR is Cpz with Rpz and Ri, 55 ns at tt. The RC sits after the amplifier, Rb into an hv mos gate
-* capacitance of 3.5 pF, 27 ns at tt. Ri and Rb are rsil, whose sheet and temperature coefficient cancel at
-* the corners (0.975 at ss_cold, 1.015 at ff_hot), so the RC moves 1.01 and 0.97 and the CR 1.10 and 0.89,
-* against 1.06, 0.94 and 1.20, 0.82 with rppd. Rs over Ri gives 128 mV/pC at low gain at tt, and its
-* rppd against rsil moves the gain 1.12 and 0.90, which partly cancels the gain's own corner spread.
-* Cs only keeps the loop stable.
-.param rs_unit_length=21.4u cs_unit_side=3.2u
+* capacitance of 3.5 pF, 27 ns at tt. Rb is rsil, whose sheet spread and temperature coefficient cancel at
+* the sign-off corners (0.975 at ss_cold, 1.015 at ff_hot), so the RC moves only 1.01 and 0.97 there. Ri stays
+* rppd: in rsil its 3100 ppm/K raised Ri by 18 % at 85 C on a typical sheet, and the peaking left the window
+* at the crossings. Rs over Ri gives 128 mV/pC at low gain. Cs only keeps the loop stable.
+.param ri_length=27.1u rs_unit_length=21.4u cs_unit_side=3.2u
 
 * reference and bias
 * 5 um fingers at l = 2 um keep the node 0.8 v up at ff_hot
@@ -48,8 +47,7 @@ xcomp_r second comp AVSS rppd w=1u l=3u
 xcomp_c comp shaped cap_cmim w=15.22u l=15.22u
 
 * input resistor
-* 7.0 kohm
-xri PZ SUM AVSS rsil w=0.5u l=517.2u b=0
+xri PZ SUM AVSS rppd w=1u l={ri_length}
 
 * feedback resistor, second half shorted at low gain
 xrs1 shaped rs1 AVSS rppd w=1u l={rs_unit_length}

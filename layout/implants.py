@@ -1,5 +1,5 @@
 """Adds the resistor implants that Magic's GDS leaves out: EXTBlock (111/0) over every rppd and rhigh,
-and nSD (7/0) over every rhigh, equal to its pSD (Rhi.b)."""
+and nSD (7/0) over every rhigh, equal to its pSD (Rhi.b). Python, because KLayout has no Tcl interface."""
 import sys
 
 import klayout.db as db

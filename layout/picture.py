@@ -1,4 +1,5 @@
-"""Renders the drawn core to a PNG for the documentation, in the kit's own layer colours."""
+"""Renders the drawn core to a PNG for the documentation, in the kit's own layer colours. Python, because
+KLayout has no Tcl interface."""
 import sys
 
 import klayout.db as db

@@ -12,51 +12,69 @@ trains and the channel wake within 3 us.
          +---------------------------- core ----------------------------+
   pad    |  folded cascode --FC--> NMOS follower --DRV--> Rpz || Cpz     |--PZ--+
  --o-----+-IN  (8000 um PMOS)                                            |      |
-   |     |  FB--Cf, Rf switched by MODE, precharge, reset, sleep clamp   |      |
-  Cdet   +---------------------------------------------------------------+      |
-                                                                                v
-         +--------------------- shaper ---------------------+  SOUT  +-- buffer --+  OUT
-         |  Ri -> SUM, inverting OTA at VREF, Rs || Cs      |------->| OTA       |--+--> 2 pF
-         |  switched by GAIN, reset, sleep clamp            |        | follower  |
-         +--------------------------------------------------+        +-----------+
+   |     |  FB--Cf, Rf switched by MODE, 38 pF onto IN in physics mode,  |      |
+  Cdet   |  precharge, reset, sleep clamp                                |      |
+   |     +---------------------------------------------------------------+      |
+  AVDD                                                                          v
+         +--------------------- shaper ------------------------+ SOUT +-- buffer --+  OUT
+         |  Ri -> SUM, inverting OTA at VREF, Rs || Cs,         |----->| OTA       |--+--> 2 pF
+         |  then Rb into a MOS gate capacitance (the RC)        |      | follower  |
+         |  switched by GAIN, reset, sleep clamp                |      +-----------+
+         +------------------------------------------------------+
 
   bias: constant-gm reference, mirrors, VREF replica     levelshift x5: ENABLE PRECHARGE RESET MODE GAIN
   wake sequencer (SystemVerilog): CLK, RST_N, WAKE in; ENABLE, PRECHARGE, RESET, READY out
 ```
 
+The core is drawn (`layout/core.tcl`, 0.30 mm2) and every channel bench simulates its extraction. The other
+blocks are schematics. The layout is described in `doc/layout.rst`.
+
 ## Results
 
-Every figure below is from the schematic (kit devices with junction areas and estimated wire loads), from
-`signoff run signoff/arbpulse.toml` as `make check` ran it on 2026-12-20 (bench named in the table), worst
-case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 85 C,
-passives bcs) and the conditions of each row. No layout is drawn yet, and no figure comes from the model.
+Every figure below is from `signoff run signoff/arbpulse.toml -j 5 --out build/signoff/full` of 2026-12-21,
+on the extracted core (Magic's capacitance, parallel fingers merged, `make extracted`) with the other blocks
+as schematics, worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and
+ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. No figure comes from a model.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
-| main_gain_typical | 120 to 147 mV | 132.4 mV at tt | pulse |
-| main_gain_corners | 107 to 160 mV | 119.5 mV (ss_cold) to 147.4 mV (ff_hot) | pulse |
-| enc_test | at most 0.6 fC | 0.460 fC (ss_cold at 85 C) | noise |
-| enc_test_stretch (stretch) | at most 0.4 fC | 0.410 fC at tt, missed | noise |
-| peaking_physics | 40 to 60 ns | 40.75 ns (ff_hot) to 58.75 ns (ss_cold) | pulse |
-| peaking_test | 40 to 60 ns | 41.25 ns (ff_hot) to 59.25 ns (ss_cold) | pulse |
-| nonlinearity_physics | at most 1 % | 0.118 % (ss_cold) | linearity |
-| residual_physics | at most 8 % | 1.92 % (ss_cold, 120 pF) | pulse |
-| residual_test | at most 8 % | 2.46 % (ss_cold, 120 pF) | pulse |
-| residual_physics_mismatch | at most 8 % | 0.70 % (worst of 30 samples at tt) | pulse |
-| residual_test_mismatch | at most 8 % | 0.87 % (worst of 30 samples at tt) | pulse |
-| wake_physics, wake_test | at most 3 us | 2.393 us, set by READY | wake |
-| wake stretch rows (stretch) | at most 1 us | 2.393 us, missed | wake |
+| main_gain_typical | 120 to 147 mV | 130.4 mV at tt | pulse |
+| main_gain_corners | 107 to 160 mV | 121.7 mV (ff_hot, 120 pF) to 139.9 mV (ss_cold, 20 pF) | pulse |
+| enc_test | at most 0.6 fC | 0.547 fC (ss_cold at 85 C) | noise |
+| enc_test_stretch (stretch) | at most 0.4 fC | 0.458 fC at tt, missed | noise |
+| peaking_physics | 40 to 60 ns | 43.75 ns (ff_hot, 20 pF) to 52.25 ns (ss_cold, 120 pF) | pulse |
+| peaking_test | 40 to 60 ns | 44.25 ns (ff_hot, 20 pF) to 56.25 ns (ss_cold, 120 pF) | pulse |
+| nonlinearity_physics | at most 1 % | 0.127 % (ff_hot) | linearity |
+| residual_physics | at most 8 % | 2.03 % (ss_cold, 120 pF) | pulse |
+| residual_test | at most 8 % | 2.44 % (ss_cold, 120 pF) | pulse |
+| residual_physics_mismatch | at most 8 % | 1.73 % (worst of 30 samples at tt) | pulse |
+| residual_test_mismatch | at most 8 % | 2.02 % (worst of 30 samples at tt) | pulse |
+| wake_physics, wake_test | at most 3 us | 2.3935 us, set by READY, on 1 nF | wake |
+| wake_physics_board, wake_test_board (project) | at most 3 us | @WAKE_BOARD@ | wake |
+| wake stretch rows (stretch) | at most 1 us | 2.39 us, missed | wake |
 | active_power | at most 32 mW | 23.2 mW at tt | power |
-| sleep_current | at most 10 uA | 0.077 uA (ss_cold) | power |
-| preamp_stability_test | at least 45 deg | 71.5 deg (ss_cold, 20 pF) | loop |
-| preamp_stability_physics | at least 45 deg | 83.5 deg (ff_hot, 20 pF) | loop |
-| shaper_stability | at least 45 deg | 71.3 deg (ff_hot) | loop |
-| buffer_stability | at least 45 deg | 64.9 deg (ff_hot) | loop |
-| bias_startup | at most 500 ns | 186 ns (ss_cold) | startup |
+| sleep_current | at most 10 uA | 0.116 uA (ss_cold) | power |
+| preamp_stability_test | at least 45 deg | 75.3 deg (ss_cold, 20 pF) | loop |
+| preamp_stability_physics | at least 45 deg | 88.9 deg (tt, 120 pF) | loop |
+| shaper_stability | at least 45 deg | 84.6 deg (ff_hot) | loop |
+| buffer_stability | at least 45 deg | 67.6 deg (ff_hot) | loop |
+| bias_startup | at most 500 ns | 188 ns (ss_cold) | startup |
 | model_peak, sequencer and flow rows | | not built yet | |
-| ready_settled (project) | 0 | 0 | wake |
-| double_shower (project) | at most 2 % | 0.43 % (ss_cold) | pulse |
-| preamp_gain (project) | at least 80 dB | 74.7 dB (ff_hot), missed | loop |
+| ready_settled, ready_settled_board (project) | 0 | @READY@ | wake |
+| pz_ratio_physics_mismatch (project) | sigma at most 0.048 | 0.0061 (30 samples at tt) | pulse |
+| pz_ratio_test_mismatch (project) | sigma at most 0.048 | 0.0047 (30 samples at tt) | pulse |
+| double_shower (project) | at most 2 % | 0.44 % (ss_cold) | pulse |
+| preamp_gain (project) | at least 80 dB | 77.5 dB (ff_hot), missed | loop |
+| core_stability (drawn core) | at least 45 deg | @CORE_PM@ | core_loop, `signoff/core.toml` |
+
+The spread (sigma) of the ratio of Rf·Cf to Rpz·Cpz over the 30 mismatch samples at tt is 0.61 % in
+physics mode and 0.47 % in test mode, from each sample's own device values. Over the same samples the
+residual moves by 0.16 % of the peak for each 1 % of ratio error (a straight-line fit, correlation 0.997 in
+physics and 0.98 in test mode), so the ratio's mismatch adds about 0.1 % of residual at one sigma.
+
+The peaking time at each pad and corner, and the active delay that it holds, are tabled in
+`doc/failures.rst`. The crossings of the specification's ranges are run outside CI (`make crossings`) and
+recorded in `doc/crossings.rst`.
 
 Open rows and parts not built yet are listed, with their reasons, in `signoff/pending`.
 
@@ -92,10 +110,12 @@ test mode would.
 |---|---|
 | `ip/` | one subcircuit a file: `core`, `shaper`, `buffer`, `bias`, `levelshift`, and the channel top `arbpulse` |
 | `rtl/` | the wake sequencer |
-| `benches/` | the ngspice benches: pulse, linearity, noise, wake, power, loop, startup |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `layout/` | the core's Magic script, the resistor implants, the merge and naming of the extraction, the picture |
+| `benches/` | the ngspice benches: pulse, linearity, noise, wake, power, loop, startup, supply, passive, core_loop, and the fixture that they share |
+| `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the open items |
+| `crossings/` | the configuration of the crossings run |
 | `tests/` | measurement tests on behavioural stand-ins (`tests/cases`), planted faults (`tests/faults`) |
-| `doc/` | the design review table and the design failures |
+| `doc/` | the layout, the crossings, the design review table and the design failures, and the picture of the core |
 
 ## Tools
 
@@ -104,12 +124,26 @@ The project needs:
 - `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` is a sign-off;
   `SIGNOFF OPEN` means that every failure is on the list of open items.
 - ngspice 45 with OSDI and XSPICE d_cosim (Icarus), Icarus Verilog 13, Tcl 8.6 and GNU make.
+- Magic 8.3, Netgen 1.5 and KLayout 0.30 with its Python module (`$PYTHON_EXE`, for the resistor implants
+  and the picture, which KLayout offers no Tcl for).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
-Run the channel's main pulse bench at typical and print its figures:
+Draw the core, extract it for simulation and render its picture:
+
+    make layout extracted plots
+
+Run the channel's main pulse bench at typical and print its figures, the sensitivity to AVDD at typical, or
+the crossings (outside CI):
 
     make pulse
+    make supply
+    make crossings
 
-Run the tests, as CI does (build, measurement tests, `signoff run` on each configuration, open items):
+Run the tests, as CI does (build, measurement tests, `signoff run` on each configuration, open items); the
+build of the core and the measurement tests run side by side:
 
-    make check
+    make -j2 check
+
+## CPU time
+
+@CPU@
