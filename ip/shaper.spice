@@ -101,8 +101,8 @@ xsleep_pcas pcas EN AVDD AVDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps
 xsleep_sout SOUT EN AVDD AVDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output rc
-* 7.5 kohm into 3.5 pF: 27 ns at tt, set for the middle of the peaking window
-xrb shaped SOUT AVSS rsil w=0.5u l=554u b=0
+* 7.6 kohm into 3.5 pF: 27 ns at tt, set for the middle of the peaking window over the corners and crossings
+xrb shaped SOUT AVSS rsil w=0.5u l=567u b=0
 * The capacitance is a pmos gate on SOUT in series with an nmos gate to AVSS, both far in inversion over the
 * whole swing. Returned to AVSS, its charging current stays out of AVDD, which the pad reads as input charge.
 * 16 gates of 10 x 10 um each, 7 pF a side
