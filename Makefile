@@ -63,14 +63,21 @@ crossings: all layout extracted
 	signoff sim crossings/arbpulse.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --at cdet=20p,120p \
 		--samples 0 -j $(CROSSING_JOBS) --out $(BUILD)/crossings
 
-# every configuration, whole, then the open items
+# every configuration, whole and side by side, then the open items
 signoff: all layout extracted
-	status=0; \
+	mkdir -p $(BUILD)/logs
+	status=0; pids=""; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || status=1; \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > $(BUILD)/logs/signoff-$$name.txt 2>&1 & pids="$$pids $$!"; \
 	done; \
-	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		cat $(BUILD)/logs/signoff-$$(basename $$config .toml).txt; echo; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
 check: test signoff

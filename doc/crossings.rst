@@ -51,10 +51,11 @@ bench covers the bias and the ENABLE level shifter, and the pulse bench covers t
 peaking and residual, which the passive crossings move most. The noise, linearity, wake, power and supply
 benches are not run at the crossings.
 
-The figures below are from the schematic (kit devices with junction areas and estimated wire loads). The run
-took 12 minutes on 2 cores (24 CPU minutes)::
+The figures below are from the drawn core's merged extraction with the other blocks as schematics, from the
+run of 2026-12-21 on the present design. It took 13.4 minutes on 2 cores (26 CPU minutes), beside a sign-off
+run on 6 more::
 
-    make crossings
+    make crossings CROSSING_JOBS=2
 
 which runs::
 
@@ -63,7 +64,7 @@ which runs::
         --samples 0 -j 2 --out build/crossings
 
 The figures are in ``build/crossings/spec``, with the judged rows in ``table.md``. The make target fails
-whenever a row is missed or not measured, as it does today.
+whenever a row is missed or not measured, as it does today (below).
 
 Pulse bench
 -----------
@@ -81,63 +82,64 @@ Peaking is given at low and high gain, residuals at low and high gain.
      - Residual test (%)
      - Double shower (%)
    * - slow_cold, 20 pF
-     - 132.3
-     - 43.25, 44.25
-     - 43.25, 43.75
-     - 0.53, 0.47
-     - 0.00, 0.07
+     - 136.8
+     - 42.25, 43.25
+     - 42.75, 43.75
+     - 1.15, 1.20
+     - 1.11, 1.06
      - 0.41
    * - slow_cold, 120 pF
-     - 130.8
-     - 50.25, 50.75
-     - 49.25, 50.25
-     - 0.44, 0.37
-     - 0.60, 0.52
-     - 0.40
+     - 135.8
+     - 45.25, 46.25
+     - 49.75, 50.25
+     - 1.23, 1.27
+     - 1.73, 1.67
+     - 0.41
    * - fast_hot_low, 20 pF
-     - 133.5
-     - 44.25, 44.75
-     - 44.25, 44.75
-     - 0.56, 0.50
-     - 0.08, 0.00
-     - 0.33
-   * - fast_hot_low, 120 pF
-     - 132.0
-     - 50.75, 51.75
-     - 50.75, 51.25
-     - 0.49, 0.41
-     - 0.84, 0.75
-     - 0.33
-   * - slow_mos_fast_rc, 20 pF
-     - 145.6
-     - 36.25, 36.75
-     - 36.25, 36.75
-     - 0.16, 0.13
-     - 0.22, 0.25
-     - 0.52
-   * - slow_mos_fast_rc, 120 pF
-     - 143.2
-     - 42.25, 42.75
-     - 42.75, 43.25
-     - 0.04, 0.01
-     - 0.37, 0.34
-     - 0.58
-   * - fast_mos_slow_rc, 20 pF
-     - 123.5
-     - 51.75, 52.75
+     - 119.4
+     - 51.25, 51.75
      - 51.25, 52.25
-     - 1.72, 1.64
-     - 1.11, 1.00
-     - 0.17
+     - 2.01, 2.23
+     - 2.03, 1.96
+     - 0.25
+   * - fast_hot_low, 120 pF
+     - 118.7
+     - 53.75, 54.75
+     - 57.75, 58.75
+     - 2.14, 2.34
+     - 3.02, 2.94
+     - 0.25
+   * - slow_mos_fast_rc, 20 pF
+     - 130.5
+     - 41.25, 41.75
+     - 42.25, 42.75
+     - 0.76, 0.89
+     - 0.77, 0.74
+     - 0.48
+   * - slow_mos_fast_rc, 120 pF
+     - 129.5
+     - 44.25, 44.75
+     - 48.25, 49.25
+     - 0.83, 0.95
+     - 1.56, 1.52
+     - 0.54
+   * - fast_mos_slow_rc, 20 pF
+     - 127.1
+     - 51.25, 52.25
+     - 51.25, 52.25
+     - 2.82, 2.99
+     - 2.82, 2.74
+     - 0.16
    * - fast_mos_slow_rc, 120 pF
-     - 122.8
-     - 58.75, 59.25
-     - 57.25, 57.75
-     - 1.78, 1.69
-     - 1.83, 1.72
+     - 126.5
+     - 54.25, 55.25
+     - 57.75, 58.75
+     - 2.97, 3.10
+     - 3.54, 3.45
      - 0.16
 
-The ratio of Rf·Cf to Rpz·Cpz read from the devices is 1.000 at every crossing in both modes.
+The ratio of Rf·Cf to Rpz·Cpz read from the devices is 1.000 at every crossing in both modes. The active
+delay behind each peaking time is tabled in the failures document.
 
 Loop bench
 ----------
@@ -157,77 +159,79 @@ Phase margins are in degrees. The shaper's margin is given at low and high gain.
      - Buffer
      - Preamp gain (dB)
    * - slow_cold, 20 pF
-     - 72.5
-     - 84.8
-     - no operating point
-     - no operating point
-     - 76.6, 78.8
-     - no operating point
-     - 69.3
-     - 80.9
+     - 76.2
+     - 90.2
+     - 67.6
+     - 90.2
+     - 91.1, 102.6
+     - 64.6
+     - 71.5
+     - 79.7
    * - slow_cold, 120 pF
-     - 89.4
-     - 88.0
-     - no operating point
-     - no operating point
-     - 76.6, 78.8
-     - no operating point
-     - 69.3
-     - 80.9
+     - 92.0
+     - 89.3
+     - 70.5
+     - 89.1
+     - 91.1, 102.6
+     - 64.6
+     - 71.5
+     - 79.7
    * - fast_hot_low, 20 pF
-     - 74.1
-     - 84.3
-     - 59.7
-     - 83.3
-     - 74.4, 77.0
-     - 71.8
-     - 67.9
-     - 79.6
+     - 77.1
+     - 95.2
+     - 65.9
+     - 95.1
+     - 89.6, 102.6
+     - 60.2
+     - 70.2
+     - 77.7
    * - fast_hot_low, 120 pF
-     - 90.6
-     - 87.4
-     - 66.4
-     - 84.2
-     - 74.4, 77.0
-     - 71.8
-     - 67.9
-     - 79.6
+     - 92.9
+     - 89.1
+     - 68.9
+     - 88.8
+     - 89.6, 102.6
+     - 60.2
+     - 70.2
+     - 77.7
    * - slow_mos_fast_rc, 20 pF
-     - 74.4
-     - 84.9
-     - 63.5
-     - 84.4
-     - 72.0, 74.0
-     - 69.8
-     - 65.4
-     - 79.0
+     - 77.6
+     - 85.5
+     - 69.1
+     - 85.4
+     - 89.3, 99.1
+     - 59.5
+     - 68.1
+     - 77.2
    * - slow_mos_fast_rc, 120 pF
-     - 91.3
-     - 88.5
-     - 68.0
-     - 86.4
-     - 72.0, 74.0
-     - 69.8
-     - 65.4
-     - 79.0
+     - 93.5
+     - 89.9
+     - 70.0
+     - 89.6
+     - 89.3, 99.1
+     - 59.5
+     - 68.1
+     - 77.2
    * - fast_mos_slow_rc, 20 pF
-     - 71.7
-     - 82.8
-     - 55.7
-     - 81.5
-     - 78.8, 82.1
-     - 74.9
-     - 71.8
-     - 82.3
+     - 75.4
+     - 93.2
+     - 62.3
+     - 93.0
+     - 91.7, 106.7
+     - 65.7
+     - 74.0
+     - 81.4
    * - fast_mos_slow_rc, 120 pF
-     - 88.6
-     - 86.9
-     - 66.6
-     - 82.3
-     - 78.8, 82.1
-     - 74.9
-     - 71.8
-     - 82.3
+     - 91.3
+     - 87.8
+     - 69.1
+     - 87.5
+     - 91.7, 106.7
+     - 65.7
+     - 74.0
+     - 81.4
+
+Every operating point of the loop bench converged at every crossing.
 
 Start-up bench
 --------------
@@ -239,16 +243,16 @@ Start-up bench
      - ENABLE to bias settled (ns)
      - Supply ramp to bias settled (ns)
    * - slow_cold
-     - 181.4
-     - 1035 to 1036
+     - 182.1
+     - 1035
    * - fast_hot_low
-     - 163.4
+     - 165.9
      - 1032
    * - slow_mos_fast_rc
-     - 180.5
-     - 1023 to 1024
+     - 182.8
+     - 1023
    * - fast_mos_slow_rc
-     - 58.0
+     - 59.6
      - 1046
 
 The pad does not change the start-up figures by more than 1 ns.
@@ -256,18 +260,19 @@ The pad does not change the start-up figures by more than 1 ns.
 Rows missed at the crossings
 ----------------------------
 
-- peaking_physics and peaking_test are missed at slow_mos_fast_rc on the 20 pF pad: 36.25 ns at low gain and
-  36.75 ns at high gain in both modes, against at least 40 ns. The passives there are those of ff_hot, where
-  the same pad gives the same 36.25 ns, and the 20 pF pad gives the shortest preamplifier rise.
-- The loop bench finds no operating point at slow_cold for the three cases with RESET closed (preamplifier
-  in each mode, shaper), on either pad. Gmin and source stepping fail, and ngspice's transient operating point
-  then stops with a time step too small. The run is voided, so preamp_stability_test,
-  preamp_stability_physics, shaper_stability, buffer_stability and preamp_gain are not measured at slow_cold.
-  The cases with RESET open gave the margins in the table above. Whether the channel itself has a fault there
-  is not known from this run.
-- preamp_gain (a project row of at least 80 dB, open in the sign-off) is missed at fast_hot_low (79.6 dB) and
-  slow_mos_fast_rc (79.0 dB).
+- main_gain_typical is a row of the typical corner alone, but the run judges it at the crossings too, because
+  ``--corner`` replaces every row's corners. At fast_hot_low it gives 119.4 mV (20 pF) and 118.7 mV (120 pF)
+  against its 120 to 147 mV. main_gain_corners, the row that spans the corners, holds there (107 to 160 mV).
+- preamp_gain, a project row of at least 80 dB that is open in the sign-off, gives 77.2 to 81.4 dB.
 
-main_gain_typical is a row of the typical corner alone, but the run judges it at the crossings too, because
-``--corner`` replaces every row's corners. Its figures stay inside its limits. Every other row run here is met
-at every crossing.
+Every other row run here is met at every crossing.
+
+Earlier runs
+------------
+
+The crossings were first run on the shaper whose Ri and Rb were both rsil. There test mode on 120 pF at
+fast_hot_low peaked at 60.25 ns at high gain, 0.25 ns past the peaking window, because rsil rises 18 % at
+85 C on a typical sheet, and the 1 pC peak fell to 108 mV at fast_hot_low. Ri went back to rppd, which
+brought the peaking back inside the window and the gain there to 119 mV (failures document, section on
+peaking over the pad range). The crossing corners are not rows of the sign-off configuration, because a
+corner there runs every row of the specification, and four more corners would more than double the CI time.

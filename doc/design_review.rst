@@ -15,9 +15,10 @@ the benches of ``signoff/arbpulse.toml``; every figure they give today is from t
      - Covered by
    * - A test-mode Rpz in rhigh spreads 1.55 over the corners, so test-mode peaking leaves 40 to 60 ns.
      - high
-     - Every resistor of the signal path is rppd and every capacitor cap_cmim. Rf·Cf = Rpz·Cpz = 250 ns
-       by unit count in both modes; Ri is one resistor for both modes.
-     - pulse: peaking_test, residual_test at every corner; fault ``rpz_rhigh``
+     - Rf, Rpz, Ri and Rs are rppd and Cf, Cpz and Cs cap_cmim. Rf·Cf = Rpz·Cpz = 250 ns by unit count in
+       both modes; Ri is one resistor for both modes. Only Rb of the output RC is rsil (second round).
+     - pulse: peaking_test, residual_test and the project row pz_ratio_test_corners at every corner;
+       fault ``rpz_rhigh``
    * - The preamplifier pole adds 2.6 to 4.5 ns, and a 47.5 ns passive nominal peaks above 60 ns at
        ss_cold.
      - high
@@ -88,12 +89,13 @@ round, with the same columns. Figures are given in the README's results table, e
    * - The pad-dependent rise was written without Ct/gm (2.87 ns at 120 pF), and a delay that scales with the
        passives moves both bounds on the passive nominal together, so it cannot close the peaking window.
      - high
-     - The RC of the shaper is an hv MOS gate capacitance behind the shaper amplifier, and Ri and Rb are
-       rsil, whose sheet and temperature coefficient cancel at the corners, so the passive peak moves only
-       from 38.9 to 41.4 ns. The physics loop is compensated by a switched gate capacitance on IN, whose
-       delay does not grow with the pad, and the cascodes on FC were halved. The active delay A at each pad
-       and corner is tabled in the failures document.
-     - pulse: peaking rows on 20, 100 and 120 pF at every corner and gain
+     - The RC of the shaper is an hv MOS gate capacitance behind the shaper amplifier, fed by Rb in rsil,
+       whose sheet and temperature coefficient cancel at the sign-off corners while the CR stays rppd and
+       cap_cmim, so the passive peak moves from 38.1 to 43.4 ns over the corners and from 36.6 to 45.4 ns
+       with the crossings. The physics loop is compensated by a switched gate capacitance on IN, whose delay
+       does not grow with the pad, and the cascodes on FC were halved. The active delay A at each pad and
+       corner is tabled in the failures document.
+     - pulse: peaking rows on 20, 100 and 120 pF at every corner and gain; crossings run
    * - A MOS capacitor as Cs between SUM and SOUT crosses zero bias on every pulse.
      - high
      - Cs stays cap_cmim and only keeps the shaper loop stable. The MOS capacitance of the RC is a pmos gate

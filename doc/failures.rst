@@ -62,7 +62,7 @@ of cascode, switch and follower capacitance on FC cost 6 ns per pF in test mode 
 1 Ohm supply of the benches turned every signal current drawn from AVDD into input charge, because IN
 follows AVDD while the pad returned to AVSS.
 
-Four designs were tried before the present one:
+Five designs were tried before the present one:
 
 - MOS RC between the follower and the pole-zero network, driving Cpz through a resistor, with the shaper's Cs
   removed. The interaction of the ladder with Cpz split the two poles, the passive tail at 330 ns reached 4 to
@@ -78,59 +78,83 @@ Four designs were tried before the present one:
   rppd. The schematic peaked from 40.75 ns (20 pF, ff_hot) to 58.75 ns (120 pF, ss_cold). The drawn core
   added 0.3 pF of wiring to FC and cfgroup, and test mode on 120 pF at ss_cold then peaked at 60.75 ns at
   high gain.
+- The same with Ri and Rb in rsil, whose sheet spread and temperature coefficient cancel at the sign-off
+  corners. On the drawn core the peaking ran from 43.75 to 56.25 ns at the sign-off corners, but the crossings
+  moved rsil by up to 18 % (typical sheet at 85 C), and test mode on 120 pF at fast_hot_low peaked at
+  60.25 ns.
 
 Peaking over the pad range
 --------------------------
 
 The peak at OUT lies near P + A, where P is the peak of the passive network alone and A the active delay.
-The CR is Cpz with Rpz and Ri, and Cpz must be cap_cmim to track Cf. The RC is Rb into a pmos and an nmos
-gate capacitance behind the shaper amplifier. Ri and Rb are rsil, whose sheet spread and temperature
-coefficient cancel at the sign-off corners (0.975 at ss_cold and 1.015 at ff_hot against typical, where rppd
-moves 1.092 and 0.910). By those factors the CR time constant moves by 1.10 and 0.89 and the RC by 1.01 and
-0.97, and P moves from 38.9 ns at ff_hot to 41.4 ns at ss_cold. The same bench with Ri and Rb in rppd at
-their earlier sizes (1 by 27.1 um and 1 by 30.4 um) gives 36.5 to 46.4 ns. Nearly all of the spread of the
-peaking time is now A, and the window holds A from 4.7 to 15 ns.
+The CR is Cpz with Rpz and Ri, all rppd and cap_cmim, because Cpz must track Cf. The RC is Rb into a pmos and
+an nmos gate capacitance behind the shaper amplifier, and Rb is rsil. The gate capacitance moves by about 4 %
+over the corners. rsil moves 0.975 at ss_cold and 1.015 at ff_hot, where its sheet spread and its temperature
+coefficient of 3100 ppm/K cancel, and up to 1.18 at the crossings. rppd moves 1.092 and 0.910 at ss_cold and
+ff_hot, and little with temperature. The CR and the RC therefore move in different ways at the sign-off
+corners and at the crossings, and neither set of conditions reaches both ends of the window.
 
 P comes from the passive bench, ``benches/passive.sp``, which holds the same kit units as the channel around
 ideal amplifiers: a voltage-controlled source of gain 10^6 for the charge amplifier and a transconductor of
 10 GHz gain-bandwidth for the shaper, which resistive feedback needs to stay stable. Its sizes are copies of
-those in the blocks. The charge is the pulse bench's 10 ns pulse centred at 105.5 ns::
+those in the blocks. The charge is the pulse bench's 10 ns pulse centred at 105.5 ns. The passive peaks in
+ns, at the sign-off corners and at the crossings (``crossings/arbpulse.toml``)::
 
-    signoff sim signoff/arbpulse.toml passive --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/signoff/passive
+    signoff sim crossings/arbpulse.toml passive --corner tt,ss_cold,ff_hot,slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc --samples 0 -j 1 --out build/signoff/passive
 
-======= ============ ============= ========= ==========
-Corner  Physics, low Physics, high Test, low Test, high
-======= ============ ============= ========= ==========
-tt      40.43        40.33         40.48     40.38
-ss_cold 41.28        41.18         41.38     41.28
-ff_hot  39.03        38.93         39.08     38.98
-======= ============ ============= ========= ==========
+================ ============ ============= ========= ==========
+Corner           Physics, low Physics, high Test, low Test, high
+================ ============ ============= ========= ==========
+tt               40.93        40.83         41.03     40.93
+ss_cold          43.28        43.13         43.38     43.23
+ff_hot           38.13        38.03         38.18     38.08
+slow_cold        37.03        36.93         37.18     37.03
+fast_hot_low     45.38        45.23         45.38     45.28
+slow_mos_fast_rc 36.68        36.58         36.73     36.63
+fast_mos_slow_rc 45.08        44.93         45.13     45.03
+================ ============ ============= ========= ==========
 
-The passive peaks P above are in ns.
+The same bench with Ri and Rb both in rppd at their earlier sizes (1 by 27.1 um and 1 by 30.4 um) gives
+36.5 to 46.4 ns at the sign-off corners, and with both in rsil 34.9 to 47.1 ns over corners and crossings
+together, against 36.6 to 45.4 ns here.
 
-The table gives the peaking time at OUT and A, in ns, on the extracted core, from the pulse runs of
-``signoff run signoff/arbpulse.toml -j 5 --out build/signoff/full`` on 2026-12-21 (merged extraction of
-the core, the other blocks as schematics). A is the peaking time less P of the same mode and gain at the
-same corner. The bench reads the peak on a 0.5 ns time step, so a single figure carries about 0.25 ns of
-rounding.
+The tables give the peaking time at OUT and A, in ns, on the extracted core, from the pulse runs of
+``signoff run signoff/arbpulse.toml -j 6 --out build/signoff/final`` of 2026-12-21 (merged extraction of
+the core, the other blocks as schematics) and, for the crossings, of ``make crossings`` (crossings
+document). A is the peaking time less P of the same mode and gain at the same corner. The bench reads the
+peak on a 0.5 ns time step, so a single figure carries about 0.25 ns of rounding.
 
-======= ====== ============= ============= ============= =============
-Corner  Pad    Physics, low  Physics, high Test, low     Test, high
-======= ====== ============= ============= ============= =============
-tt      20 pF  45.75 / 5.33  46.75 / 6.42  46.25 / 5.77  47.25 / 6.88
-tt      100 pF 48.25 / 7.83  48.75 / 8.42  51.25 / 10.77 52.25 / 11.88
-tt      120 pF 48.75 / 8.33  49.75 / 9.42  52.75 / 12.27 53.25 / 12.88
-ss_cold 20 pF  47.75 / 6.48  49.25 / 8.08  48.25 / 6.88  49.25 / 7.98
-ss_cold 100 pF 50.25 / 8.98  51.75 / 10.58 53.75 / 12.38 54.75 / 13.48
-ss_cold 120 pF 50.75 / 9.48  52.25 / 11.08 54.75 / 13.38 56.25 / 14.98
-ff_hot  20 pF  43.75 / 4.73  44.25 / 5.33  44.25 / 5.17  44.75 / 5.77
-ff_hot  100 pF 45.75 / 6.73  46.25 / 7.33  48.75 / 9.67  49.25 / 10.27
-ff_hot  120 pF 46.25 / 7.23  46.75 / 7.83  50.25 / 11.17 50.75 / 11.77
-======= ====== ============= ============= ============= =============
+======= ====== ============ ============= ============= =============
+Corner  Pad    Physics, low Physics, high Test, low     Test, high
+======= ====== ============ ============= ============= =============
+tt      20 pF  46.25 / 5.33 47.25 / 6.42  46.75 / 5.73  47.75 / 6.83
+tt      100 pF 48.75 / 7.83 49.25 / 8.42  51.75 / 10.73 52.75 / 11.83
+tt      120 pF 49.25 / 8.33 50.25 / 9.42  53.25 / 12.23 53.75 / 12.83
+ss_cold 20 pF  49.75 / 6.48 50.75 / 7.62  50.25 / 6.88  51.25 / 8.02
+ss_cold 100 pF 52.25 / 8.98 53.25 / 10.12 55.25 / 11.88 56.25 / 13.02
+ss_cold 120 pF 52.75 / 9.48 53.75 / 10.62 56.75 / 13.38 57.75 / 14.52
+ff_hot  20 pF  42.75 / 4.62 43.25 / 5.23  43.25 / 5.08  43.75 / 5.67
+ff_hot  100 pF 44.75 / 6.62 45.25 / 7.23  48.25 / 10.08 48.75 / 10.67
+ff_hot  120 pF 45.25 / 7.12 45.75 / 7.73  49.25 / 11.08 49.75 / 11.67
+======= ====== ============ ============= ============= =============
 
-A runs from 4.7 ns (20 pF, ff_hot, physics mode at low gain) to 15.0 ns (120 pF, ss_cold, test mode at high
-gain). The peaking time runs from 43.75 to 56.25 ns, 3.75 ns inside each end of the window. Test mode grows
-faster with the pad than physics mode, because its rise carries the capacitance on FC times Ct/Cf.
+================ ====== ============ ============= ============= =============
+Corner           Pad    Physics, low Physics, high Test, low     Test, high
+================ ====== ============ ============= ============= =============
+slow_cold        20 pF  42.25 / 5.23 43.25 / 6.33  42.75 / 5.58  43.75 / 6.73
+slow_cold        120 pF 45.25 / 8.23 46.25 / 9.33  49.75 / 12.58 50.25 / 13.23
+fast_hot_low     20 pF  51.25 / 5.88 51.75 / 6.52  51.25 / 5.88  52.25 / 6.98
+fast_hot_low     120 pF 53.75 / 8.38 54.75 / 9.52  57.75 / 12.38 58.75 / 13.48
+slow_mos_fast_rc 20 pF  41.25 / 4.58 41.75 / 5.17  42.25 / 5.52  42.75 / 6.12
+slow_mos_fast_rc 120 pF 44.25 / 7.58 44.75 / 8.17  48.25 / 11.52 49.25 / 12.62
+fast_mos_slow_rc 20 pF  51.25 / 6.17 52.25 / 7.33  51.25 / 6.12  52.25 / 7.23
+fast_mos_slow_rc 120 pF 54.25 / 9.17 55.25 / 10.33 57.75 / 12.62 58.75 / 13.73
+================ ====== ============ ============= ============= =============
+
+A runs from 4.6 ns (20 pF, ff_hot, physics mode at low gain) to 14.5 ns (120 pF, ss_cold, test mode at high
+gain). The peaking time runs from 42.75 to 57.75 ns at the sign-off corners, at least 2.25 ns inside each end
+of the window, and from 41.25 to 58.75 ns at the crossings, 1.25 ns inside. Test mode grows faster with the
+pad than physics mode, because its rise carries the capacitance on FC times Ct/Cf.
 
 Operating point lost after small changes
 ----------------------------------------
@@ -180,6 +204,23 @@ current. Test mode on 120 pF at ss_cold peaked 2.8 ns later at high gain than wi
 output source is now cascoded, and the RC capacitance is a pmos gate in series with an nmos gate to AVSS. The
 pad now returns to AVDD at the decoupling and the supply's source resistance is at most 0.1 Ohm (README,
 port table), so the pad's capacitance no longer turns a movement of AVDD into input charge.
+
+Circuit faults of a drawn block
+-------------------------------
+
+Once the core was drawn, the three planted circuit faults in it (``cf_switch_swapped``, ``cpz_units_small``
+and ``rpz_rhigh``) still patched only ``ip/core.spice``. Every bench simulates the extracted core, so the
+sign-off refused the unchanged extraction as no extraction of the patched schematic, and each fault run ended
+in an error, which catches nothing. Each patch now makes the same change in ``layout/core.tcl`` too, and its
+fault rebuilds the extraction (``build = "make extracted"``), so LVS matches the patched drawing to the
+patched schematic and the benches simulate the fault.
+
+With Rpz drawn in rhigh the residual rows stay inside 8 % (7.45 % worst, ff_hot on 120 pF, from a fault run of
+the earlier rsil shaper), so ``rpz_rhigh`` is aimed at the project's row on the ratio of Rf·Cf to Rpz·Cpz at
+every corner, which holds the rule that both time constants are made of the same units. In the sign-off run
+of 2026-12-21 the three faults were caught: ``cf_switch_swapped`` by main_gain_typical (943 mV at tt),
+``cpz_units_small`` by residual_test (8.7 to 11.7 %) and ``rpz_rhigh`` by pz_ratio_test_corners (0.785 at
+ss_cold and 1.389 at ff_hot).
 
 Measurement faults in the benches
 ---------------------------------

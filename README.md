@@ -31,46 +31,48 @@ blocks are schematics. The layout is described in `doc/layout.rst`.
 
 ## Results
 
-Every figure below is from `signoff run signoff/arbpulse.toml -j 5 --out build/signoff/full` of 2026-12-21,
+Every figure below is from `signoff run signoff/arbpulse.toml -j 6 --out build/signoff/final` of 2026-12-21,
 on the extracted core (Magic's capacitance, parallel fingers merged, `make extracted`) with the other blocks
 as schematics, worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and
-ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. No figure comes from a model.
+ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. core_stability is from
+`signoff run signoff/core.toml -j 2` of the same day. No figure comes from a model.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
-| main_gain_typical | 120 to 147 mV | 130.4 mV at tt | pulse |
-| main_gain_corners | 107 to 160 mV | 121.7 mV (ff_hot, 120 pF) to 139.9 mV (ss_cold, 20 pF) | pulse |
-| enc_test | at most 0.6 fC | 0.547 fC (ss_cold at 85 C) | noise |
+| main_gain_typical | 120 to 147 mV | 128.7 mV at tt | pulse |
+| main_gain_corners | 107 to 160 mV | 126.6 mV (ss_cold, 120 pF) to 130.1 mV (ff_hot, 20 pF) | pulse |
+| enc_test | at most 0.6 fC | 0.524 fC (ss_cold at 85 C) | noise |
 | enc_test_stretch (stretch) | at most 0.4 fC | 0.458 fC at tt, missed | noise |
-| peaking_physics | 40 to 60 ns | 43.75 ns (ff_hot, 20 pF) to 52.25 ns (ss_cold, 120 pF) | pulse |
-| peaking_test | 40 to 60 ns | 44.25 ns (ff_hot, 20 pF) to 56.25 ns (ss_cold, 120 pF) | pulse |
-| nonlinearity_physics | at most 1 % | 0.127 % (ff_hot) | linearity |
-| residual_physics | at most 8 % | 2.03 % (ss_cold, 120 pF) | pulse |
-| residual_test | at most 8 % | 2.44 % (ss_cold, 120 pF) | pulse |
-| residual_physics_mismatch | at most 8 % | 1.73 % (worst of 30 samples at tt) | pulse |
-| residual_test_mismatch | at most 8 % | 2.02 % (worst of 30 samples at tt) | pulse |
-| wake_physics, wake_test | at most 3 us | 2.3935 us, set by READY, on 1 nF | wake |
-| wake_physics_board, wake_test_board (project) | at most 3 us | @WAKE_BOARD@ | wake |
+| peaking_physics | 40 to 60 ns | 42.75 ns (ff_hot, 20 pF) to 53.75 ns (ss_cold, 120 pF) | pulse |
+| peaking_test | 40 to 60 ns | 43.25 ns (ff_hot, 20 pF) to 57.75 ns (ss_cold, 120 pF) | pulse |
+| nonlinearity_physics | at most 1 % | 0.157 % (ff_hot) | linearity |
+| residual_physics | at most 8 % | 2.87 % (ss_cold, 120 pF) | pulse |
+| residual_test | at most 8 % | 3.39 % (ss_cold, 120 pF) | pulse |
+| residual_physics_mismatch | at most 8 % | 1.78 % (worst of 30 samples at tt) | pulse |
+| residual_test_mismatch | at most 8 % | 2.10 % (worst of 30 samples at tt) | pulse |
+| wake_physics, wake_test | at most 3 us | 2.393 us, set by READY, on 1 nF | wake |
+| wake_physics_board, wake_test_board (project) | at most 3 us | 2.3935 us, set by READY, on 120 pF with 10 uF | wake |
 | wake stretch rows (stretch) | at most 1 us | 2.39 us, missed | wake |
 | active_power | at most 32 mW | 23.2 mW at tt | power |
 | sleep_current | at most 10 uA | 0.116 uA (ss_cold) | power |
 | preamp_stability_test | at least 45 deg | 75.3 deg (ss_cold, 20 pF) | loop |
 | preamp_stability_physics | at least 45 deg | 88.9 deg (tt, 120 pF) | loop |
-| shaper_stability | at least 45 deg | 84.6 deg (ff_hot) | loop |
+| shaper_stability | at least 45 deg | 87.3 deg (ff_hot) | loop |
 | buffer_stability | at least 45 deg | 67.6 deg (ff_hot) | loop |
 | bias_startup | at most 500 ns | 188 ns (ss_cold) | startup |
 | model_peak, sequencer and flow rows | | not built yet | |
-| ready_settled, ready_settled_board (project) | 0 | @READY@ | wake |
-| pz_ratio_physics_mismatch (project) | sigma at most 0.048 | 0.0061 (30 samples at tt) | pulse |
-| pz_ratio_test_mismatch (project) | sigma at most 0.048 | 0.0047 (30 samples at tt) | pulse |
+| ready_settled, ready_settled_board (project) | 0 | 0 at every corner, pad and decoupling | wake |
+| pz_ratio_physics_corners, pz_ratio_test_corners (project) | 0.98 to 1.02 | 1.000004 at every corner | pulse |
+| pz_ratio_physics_mismatch (project) | sigma at most 0.048 | 0.0062 (30 samples at tt) | pulse |
+| pz_ratio_test_mismatch (project) | sigma at most 0.048 | 0.0048 (30 samples at tt) | pulse |
 | double_shower (project) | at most 2 % | 0.44 % (ss_cold) | pulse |
 | preamp_gain (project) | at least 80 dB | 77.5 dB (ff_hot), missed | loop |
-| core_stability (drawn core) | at least 45 deg | @CORE_PM@ | core_loop, `signoff/core.toml` |
+| core_stability (drawn core) | at least 45 deg | 75.4 deg (ss_cold, 20 pF, test mode) | core_loop |
 
-The spread (sigma) of the ratio of Rf·Cf to Rpz·Cpz over the 30 mismatch samples at tt is 0.61 % in
-physics mode and 0.47 % in test mode, from each sample's own device values. Over the same samples the
-residual moves by 0.16 % of the peak for each 1 % of ratio error (a straight-line fit, correlation 0.997 in
-physics and 0.98 in test mode), so the ratio's mismatch adds about 0.1 % of residual at one sigma.
+The spread (sigma) of the ratio of Rf·Cf to Rpz·Cpz over the 30 mismatch samples at tt is 0.62 % in
+physics mode and 0.48 % in test mode, from each sample's own device values. Over the same samples the
+residual moves by 0.16 % of the peak for each 1 % of ratio error (a straight-line fit, correlation 0.99 in
+physics and 0.97 in test mode), so the ratio's mismatch adds about 0.1 % of residual at one sigma.
 
 The peaking time at each pad and corner, and the active delay that it holds, are tabled in
 `doc/failures.rst`. The crossings of the specification's ranges are run outside CI (`make crossings`) and
@@ -97,12 +99,23 @@ clocks, RESET at 48 and raises READY at 96 (2.4 us at 40 MHz). The counts are pa
 asynchronous active-low reset.
 
 IN follows AVDD, because the input transistor's source is AVDD, so the pad must return to AVDD: returned to AVSS,
-a 120 pF pad would take 120 fC for each mV of AVDD. The OUT baseline moves 0.85 mV per mV of AVDD, and the
+a 120 pF pad would take 120 fC for each mV of AVDD. The OUT baseline moves about 0.8 mV per mV of AVDD, and the
 0.1 Ohm bound keeps the 6.9 mA wake step under 0.7 mV of AVDD with any decoupling, from 1 nF on the die with no
 board capacitor to an ordinary 10 uF ceramic. The benches use this model (1 nF by default) and run the wake rows
-at both ends. At typical (`make supply`, schematic) 1 mV of AVDD moves OUT by 0.85 mV as a step and by
-0.83 mV (physics) or 0.93 mV (test) at 1 MHz, as much as 6.4 and 6.2 fC in physics mode and 0.37 and 0.35 fC in
-test mode would.
+at both ends.
+
+The sensitivity to AVDD at typical, from `make supply` on the extracted core on 2026-12-21 (100 pF pad, low
+gain), as the charge at IN that would give the same deviation at OUT:
+
+| Mode | 1 mV step: charge | 1 mV step: settled OUT baseline | 1 mV at 1 MHz: charge | 1 mV at 1 MHz: OUT |
+|---|---|---|---|---|
+| physics | -37.6 fC | 0.83 mV | 26.4 fC | 3.40 mV |
+| test | 0.40 fC | 0.82 mV | 0.40 fC | 1.00 mV |
+
+In physics mode the 38 pF of gate capacitance that compensates the loop is switched onto IN and returns to
+AVSS, so it takes about 38 fC for each mV of AVDD, as a pad returned to AVSS would. Against the physics full
+scale of 6 pC that is 0.6 % for each mV, and a supply that moves by more than a few mV within a shaping time
+must be avoided in physics mode.
 
 ## Files
 
@@ -146,4 +159,22 @@ build of the core and the measurement tests run side by side:
 
 ## CPU time
 
-@CPU@
+The CPU time of each bench in `signoff run signoff/arbpulse.toml -j 6 --out build/signoff/final` of
+2026-12-21, on the extracted core, as the sum of each run's wall time on a loaded machine (6 runs of it, 2 of
+the crossings), which is close to its CPU time:
+
+| Bench | Runs | CPU time (s) |
+|---|---|---|
+| pulse (9 corner and pad points, 3 at the default pad, 30 mismatch samples) | 42 | 3779 |
+| wake (6 with 1 nF, 3 with 10 uF) | 9 | 2130 |
+| loop | 9 | 671 |
+| power | 3 | 387 |
+| noise | 10 | 359 |
+| linearity | 3 | 233 |
+| startup | 3 | 81 |
+
+The whole run took 1832 s of wall time and 8495 s of user time, its faults 428 s of wall time (three
+planted faults side by side, each rebuilding the extraction). `signoff run signoff/core.toml -j 2` took 160 s
+(268 s of user time), and the measurement tests 80 s on 6 cores (318 s of user time). A pulse run of the
+extracted core takes 1.3 to 1.4 times that of the schematic. CI runs both configurations side by side,
+and the wall time of each landing's CI run is given in the issue's closing note.
