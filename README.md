@@ -40,7 +40,7 @@ ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. core_stabilit
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
 | main_gain_typical | 120 to 147 mV | 128.7 mV at tt | pulse |
-| main_gain_corners | 107 to 160 mV | 126.6 mV (ss_cold, 120 pF) to 130.1 mV (ff_hot, 20 pF) | pulse |
+| main_gain_corners | 107 to 160 mV | 126.8 mV (ss_cold) to 129.5 mV (ff_hot) on the bench's 100 pF pad; 126.6 to 130.1 mV over 20 to 120 pF | pulse |
 | enc_test | at most 0.6 fC | 0.524 fC (ss_cold at 85 C) | noise |
 | enc_test_stretch (stretch) | at most 0.4 fC | 0.458 fC at tt, missed | noise |
 | peaking_physics | 40 to 60 ns | 42.75 ns (ff_hot, 20 pF) to 53.75 ns (ss_cold, 120 pF) | pulse |
