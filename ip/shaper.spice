@@ -104,7 +104,7 @@ xsleep_sout SOUT EN AVDD AVDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps
 * 7.6 kohm into 3.5 pF: 27 ns at tt, set for the middle of the peaking window over the corners and crossings
 xrb shaped SOUT AVSS rsil w=0.5u l=567u b=0
 * The capacitance is a pmos gate on SOUT in series with an nmos gate to AVSS, both far in inversion over the
-* whole swing. Returned to AVSS, its charging current stays out of AVDD, which the pad reads as input charge.
+* whole swing. Returned to AVSS, its charging current stays out of AVDD.
 * 16 gates of 10 x 10 um each, 7 pF a side
 xcmb_p cmbmid SOUT cmbmid cmbmid sg13_hv_pmos w=10u l=10u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xcmb_n AVSS cmbmid AVSS AVSS sg13_hv_nmos w=10u l=10u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u

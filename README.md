@@ -63,8 +63,8 @@ ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. core_stabilit
 | model_peak, sequencer and flow rows | | not built yet | |
 | ready_settled, ready_settled_board (project) | 0 | 0 at every corner, pad and decoupling | wake |
 | pz_ratio_physics_corners, pz_ratio_test_corners (project) | 0.98 to 1.02 | 1.000004 at every corner | pulse |
-| pz_ratio_physics_mismatch (project) | sigma at most 0.048 | 0.0062 (30 samples at tt) | pulse |
-| pz_ratio_test_mismatch (project) | sigma at most 0.048 | 0.0048 (30 samples at tt) | pulse |
+| pz_ratio_physics_mismatch (project) | sigma at most 0.040 | 0.0062 (30 samples at tt) | pulse |
+| pz_ratio_test_mismatch (project) | sigma at most 0.040 | 0.0048 (30 samples at tt) | pulse |
 | double_shower (project) | at most 2 % | 0.44 % (ss_cold) | pulse |
 | preamp_gain (project) | at least 80 dB | 77.5 dB (ff_hot), missed | loop |
 | core_stability (drawn core) | at least 45 deg | 75.4 deg (ss_cold, 20 pF, test mode) | core_loop |
