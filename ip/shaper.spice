@@ -80,8 +80,8 @@ xcs_idle cs_low GAIN shaped AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68
 * baseline offset into SUM
 * Each source lowers the baseline by about 0.23 v through 22 kohm, which leaves room for the CR pulse at the
 * amplifier output. One is dropped at high gain, where rs doubles.
-xoffset_a SUM pbias AVDD AVDD sg13_hv_pmos w=10u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-xoffset_b offset_b pbias AVDD AVDD sg13_hv_pmos w=10u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xoffset_a SUM pbias AVDD AVDD sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xoffset_b offset_b pbias AVDD AVDD sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * small, in series with a current source
 xoffset_switch SUM GAIN offset_b AVDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
