@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all sequencer layout extracted plots test pulse supply crossings signoff check clean
+.PHONY: all sequencer layout extracted plots test pulse supply block_power crossings signoff check clean
 
 all: sequencer
 
@@ -34,11 +34,58 @@ $(BUILD)/layout/core_merged.spice: $(BUILD)/layout/core.gds layout/merge.tcl lay
 	tclsh layout/merge.tcl $(BUILD)/extracted/core.spice $@
 	tclsh layout/names.tcl $@
 
-# the picture of the drawn core in the documentation
-plots: doc/core_layout.png
+# The datasheet's plots, outside CI: the picture of the drawn core, and curves from benches with no row,
+# simulated at typical on the extracted core and drawn by gnuplot (plots/). The PNGs in doc/ are generated
+# files, committed with their scripts. signoff empties each run folder first, and a recipe stops when a
+# run fails or leaves a data file missing or empty, so no plot is drawn from stale data.
+PLOTS := $(BUILD)/plots
+CHANNEL := ip/arbpulse.spice ip/core.spice ip/shaper.spice ip/buffer.spice ip/bias.spice ip/levelshift.spice \
+	benches/fixture.spice signoff/arbpulse.toml $(BUILD)/layout/core_merged.spice
+SHAPES := $(PLOTS)/shapes/spec/shapes/tt
+TRANSFER := $(PLOTS)/transfer/spec/transfer/tt/transfer.txt
+ENC_PAD := $(PLOTS)/enc_pad/spec/enc_pad/tt/enc_pad.txt
+WAKE_TRACE := $(PLOTS)/wake_trace/spec/wake_trace/tt/wake_trace.txt
+plot_run = signoff sim signoff/arbpulse.toml $(1) --corner tt --samples 0 -j 1 --out $(PLOTS)/$(1)
+plot_draw = gnuplot -e "output='$@'; date='$$(date -r $(2) +%F)'; $(3)" $(1)
+
+plots: doc/core_layout.png doc/pulse_shapes.png doc/transfer.png doc/enc_pad.png doc/wake.png
 
 doc/core_layout.png: $(BUILD)/layout/core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ $(PDK_ROOT)/ihp-sg13g2
+
+$(SHAPES)/shape_physics_low.txt: benches/shapes.sp benches/awake.spice $(CHANNEL)
+	$(call plot_run,shapes)
+	for name in physics_low physics_high test_low test_high; do \
+		test $$(wc -l < $(SHAPES)/shape_$$name.txt) -gt 100 || exit 1; \
+	done
+
+$(TRANSFER): benches/transfer.sp benches/linearity.sp benches/awake.spice $(CHANNEL)
+	$(call plot_run,transfer)
+	test $$(wc -l < $@) -eq 10
+
+$(ENC_PAD): benches/enc_pad.sp $(CHANNEL)
+	$(call plot_run,enc_pad)
+	test $$(wc -l < $@) -eq 7
+
+$(WAKE_TRACE): benches/wake_trace.sp benches/sequencer.spice $(BUILD)/rtl/wake_sequencer.vvp $(CHANNEL)
+	$(call plot_run,wake_trace)
+	test $$(wc -l < $@) -gt 3000
+
+doc/pulse_shapes.png: $(SHAPES)/shape_physics_low.txt plots/shapes.gp plots/style.gp
+	$(call plot_draw,plots/shapes.gp,$<,folder='$(SHAPES)')
+
+doc/transfer.png: $(TRANSFER) plots/transfer.gp plots/style.gp
+	$(call plot_draw,plots/transfer.gp,$<,data='$<')
+
+doc/enc_pad.png: $(ENC_PAD) plots/enc_pad.gp plots/style.gp
+	$(call plot_draw,plots/enc_pad.gp,$<,data='$<')
+
+doc/wake.png: $(WAKE_TRACE) plots/wake.gp plots/style.gp
+	$(call plot_draw,plots/wake.gp,$<,data='$<')
+
+# the awake current and power of each block at typical, for the datasheet
+block_power: all
+	signoff sim signoff/arbpulse.toml block_power --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/block_power
 
 # kit devices only in the blocks, then the measurement tests
 test: all

@@ -1,0 +1,483 @@
+arbpulse datasheet
+==================
+
+arbpulse is one power-pulsed charge-sensitive readout channel for a DC-coupled silicon pad of 20 to 120 pF in
+a luminosity calorimeter. A folded-cascode charge amplifier integrates the pad's charge on a switched feedback
+capacitor Cf, a pole-zero network takes the preamplifier's Rf·Cf tail out of the signal, a first-order CR-RC
+shaper forms a pulse that peaks in 40 to 60 ns, and a buffer drives the 2 pF sampling capacitor of a later
+ADC. The bias is switched off between bunch trains, and the channel is ready 2.4 us after a wake request.
+
+The channel is built at transistor level in IHP SG13G2. Every analog device is an sg13_hv MOS or a kit
+passive, at AVDD = 3.0 to 3.6 V and -20 to 85 C. The wake sequencer is synthesised logic on sg13g2_stdcell
+at DVDD = 1.08 to 1.32 V. The core is drawn (0.30 mm2, described in the document "Layout of the core"), and
+the other blocks are schematics.
+
+Block diagram
+-------------
+
+::
+
+            +---------------------------- core ----------------------------+
+     pad    |  folded cascode --FC--> NMOS follower --DRV--> Rpz || Cpz     |--PZ--+
+    --o-----+-IN  (8000 um PMOS)                                            |      |
+      |     |  FB--Cf, Rf switched by MODE, 38 pF onto IN in physics mode,  |      |
+     Cdet   |  precharge, reset, sleep clamp                                |      |
+      |     +---------------------------------------------------------------+      |
+     AVDD                                                                          v
+            +--------------------- shaper ------------------------+ SOUT +-- buffer --+  OUT
+            |  Ri -> SUM, inverting OTA at VREF, Rs || Cs,         |----->| OTA       |--+--> 2 pF
+            |  then Rb into a MOS gate capacitance (the RC)        |      | follower  |
+            |  switched by GAIN, reset, sleep clamp                |      +-----------+
+            +------------------------------------------------------+
+
+     bias: constant-gm reference, mirrors, VREF replica     levelshift x5: ENABLE PRECHARGE RESET MODE GAIN
+     wake sequencer: CLK, RST_N, WAKE in; ENABLE, PRECHARGE, RESET, READY out
+
+Each block is one subcircuit under ``ip/`` (core, shaper, buffer, bias, levelshift), and the channel top
+``arbpulse`` wires them. Each feedback amplifier brings its loop out to a pair of ports (IN and FB, VG and
+SUM, OUT and FBK), which the channel top joins. The wake sequencer is ``rtl/wake_sequencer.sv``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - IN
+     - input
+     - analog
+     - pad of 20 to 120 pF whose capacitance returns to AVDD at the decoupling; positive charge (holes),
+       up to 10 nA of leakage into the node
+   * - OUT
+     - output
+     - analog
+     - to the 2 pF sampling capacitor; the pulse rises from the baseline, and OUT is held at AVSS in sleep
+   * - AVDD, AVSS
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply; source resistance at most 0.1 Ohm, decoupling from 1 nF on the die to 10 uF on the
+       board
+   * - DVDD
+     - supply
+     - 1.08 to 1.32 V
+     - low side of the level shifters
+   * - ENABLE
+     - input
+     - DVDD logic
+     - 1: bias on, clamps open
+   * - PRECHARGE
+     - input
+     - DVDD logic
+     - 1: wide switch from FC to IN closed
+   * - RESET
+     - input
+     - DVDD logic
+     - 1: Cf, Rs and Cs shorted
+   * - MODE
+     - input
+     - DVDD logic
+     - 1: physics, 0: test
+   * - GAIN
+     - input
+     - DVDD logic
+     - 1: shaper gain doubled
+
+The wake sequencer has the inputs CLK (40 MHz), RST_N (asynchronous, active low) and WAKE, and drives
+ENABLE, PRECHARGE, RESET and READY. MODE and GAIN are static.
+
+Supply and pad return
+---------------------
+
+The input transistor's source is AVDD, so IN follows AVDD. The pad's capacitance must therefore return to
+AVDD at the decoupling, not to AVSS. Returned to AVSS, a 120 pF pad would take 120 fC of input charge for
+each mV of AVDD. The OUT baseline follows AVDD too, by about 0.8 mV per mV. The source resistance of at most
+0.1 Ohm keeps the 7 mA step of a wake-up to about 0.7 mV of AVDD with any decoupling in the range above.
+Every bench feeds the channel through 0.1 Ohm with 1 nF of decoupling and the pad returned to AVDD, and the
+wake rows are also run with 10 uF on a 120 pF pad.
+
+Modes and gains
+---------------
+
+Rf, Rpz, Ri and Rs are rppd and Cf, Cpz and Cs are cap_cmim. The output RC of the shaper is Rb (rsil) into
+a pmos and an nmos gate capacitance in series, whose corner spread is smaller than that of cap_cmim. Cf and
+Cpz are built of one 0.5 pF unit and Rf and Rpz of one 25 kOhm unit, and MODE changes the unit counts of Cf
+and Rf only, so Rf·Cf = Rpz·Cpz = 250 ns holds by ratio in both modes. GAIN doubles Rs and halves Cs, which
+keeps their time constant and doubles the shaper's gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Cf
+     - Rf
+     - Full scale, low gain
+     - Full scale, high gain
+     - Gain at OUT, low gain
+     - Gain at OUT, high gain
+   * - physics (MODE = 1)
+     - 10 pF
+     - 25 kOhm
+     - 6 pC
+     - 3 pC
+     - 128.7 mV/pC
+     - 258.0 mV/pC
+   * - test (MODE = 0)
+     - 0.5 pF
+     - 500 kOhm
+     - 300 fC
+     - 150 fC
+     - 2.494 mV/fC
+     - 5.000 mV/fC
+
+The gains are from the shapes bench at tt on a 100 pF pad (section Curves), at 1 pC in physics mode and
+100 fC in test mode. A muon of 4 fC gives about 10 mV at OUT in test mode at low gain. At typical on 100 pF
+the channel peaks 48.75 ns (physics, low gain), 49.25 ns (physics, high gain), 51.75 ns (test, low gain) and
+52.75 ns (test, high gain) after the centre of the charge.
+
+Sleep and wake
+--------------
+
+In sleep ENABLE is low and the bias is off, and PRECHARGE and RESET are closed. Clamps hold FC, and through the
+switches IN, at AVDD, so the input transistor is off and the pad's leakage flows to AVDD. The sleep current
+from all supplies is 0.116 uA at worst.
+
+A wake request on WAKE starts the sequence below, counted in clocks of 40 MHz after the request.
+
+======= ======= ===============================================================================
+Clock   Time    Event
+======= ======= ===============================================================================
+1       25 ns   ENABLE rises, the clamps open and the bias starts, settling within 188 ns
+24      0.6 us  PRECHARGE opens; the small reset switch keeps Cf shorted
+48      1.2 us  RESET opens
+96      2.4 us  READY rises
+======= ======= ===============================================================================
+
+The counts are parameters of the sequencer. The wake figure of the specification is the latest of READY,
+the OUT baseline within 2 mV of its settled level and the gain within 2 % of its settled value, and every
+probe outside those limits at or after READY is counted by the rows ready_settled and ready_settled_board.
+The channel settles before READY at every corner, so the wake figure is set by READY. OUT is not valid
+before READY (section Curves, wake-up).
+
+Specification and results
+-------------------------
+
+Every figure below is from ``signoff run signoff/arbpulse.toml -j 6 --out build/signoff/final`` of
+2026-12-21, on the extracted core (Magic's capacitance with parallel fingers merged) with the shaper,
+buffer, bias and level shifters as schematics. "Extracted" in the source column means that netlist. Each
+figure is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot
+(3.6 V, 85 C, passives bcs) and over the pads, temperatures, decouplings and mismatch samples of its row.
+The last column gives where the worst figure was found. Stretch rows gate nothing. Rows marked "not yet run"
+belong to parts that are still being built, and their figures will come from the final sign-off run.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 26 17 22 23 12
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Source
+   * - main_gain_typical
+     - 120 to 147 mV
+     - 128.7 mV
+     - tt, 100 pF
+     - extracted
+   * - main_gain_corners
+     - 107 to 160 mV
+     - 126.8 mV (129.5 mV at ff_hot)
+     - ss_cold, 100 pF
+     - extracted
+   * - enc_test
+     - at most 0.6 fC
+     - 0.523 fC
+     - ss_cold at 85 C, low gain
+     - extracted
+   * - enc_test_stretch (stretch)
+     - at most 0.4 fC
+     - 0.458 fC, missed
+     - tt, low gain
+     - extracted
+   * - peaking_physics
+     - 40 to 60 ns
+     - 42.75 ns (53.75 ns at ss_cold, 120 pF)
+     - ff_hot, 20 pF, low gain
+     - extracted
+   * - peaking_test
+     - 40 to 60 ns
+     - 57.75 ns (43.25 ns at ff_hot, 20 pF)
+     - ss_cold, 120 pF, high gain
+     - extracted
+   * - nonlinearity_physics
+     - at most 1 %
+     - 0.157 %
+     - ff_hot
+     - extracted
+   * - residual_physics
+     - at most 8 %
+     - 2.87 %
+     - ss_cold, 120 pF
+     - extracted
+   * - residual_test
+     - at most 8 %
+     - 3.39 %
+     - ss_cold, 120 pF
+     - extracted
+   * - residual_physics_mismatch
+     - at most 8 %
+     - 1.78 %
+     - tt, worst of 30 samples
+     - extracted
+   * - residual_test_mismatch
+     - at most 8 %
+     - 2.10 %
+     - tt, worst of 30 samples
+     - extracted
+   * - wake_physics
+     - at most 3 us
+     - 2.393 us
+     - ss_cold, 20 pF
+     - extracted
+   * - wake_test
+     - at most 3 us
+     - 2.394 us
+     - ss_cold, 20 pF
+     - extracted
+   * - wake_physics_stretch, wake_test_stretch (stretch)
+     - at most 1 us
+     - 2.394 us, missed
+     - ss_cold, 20 pF
+     - extracted
+   * - active_power
+     - at most 32 mW
+     - 23.15 mW
+     - tt
+     - extracted
+   * - sleep_current
+     - at most 10 uA
+     - 0.116 uA
+     - ss_cold
+     - extracted
+   * - preamp_stability_test
+     - at least 45 deg
+     - 75.4 deg
+     - ss_cold, 20 pF
+     - extracted
+   * - preamp_stability_physics
+     - at least 45 deg
+     - 88.9 deg
+     - tt, 120 pF
+     - extracted
+   * - shaper_stability
+     - at least 45 deg
+     - 87.3 deg
+     - ff_hot
+     - extracted
+   * - buffer_stability
+     - at least 45 deg
+     - 67.6 deg
+     - ff_hot
+     - extracted
+   * - bias_startup
+     - at most 500 ns
+     - 188 ns
+     - ss_cold
+     - extracted
+   * - model_peak
+     - at most 2 %
+     - not yet run
+     -
+     - model
+   * - sequencer_bench
+     - 0 failures
+     - not yet run
+     -
+     - RTL in Icarus
+   * - sequencer_reset
+     - 0 unknown outputs
+     - not yet run
+     -
+     - RTL in Icarus
+   * - flow_violations
+     - 0
+     - not yet run
+     -
+     - OpenROAD flow
+   * - flow_setup_slow, flow_hold_slow
+     - at least 0 ns
+     - not yet run
+     -
+     - OpenROAD flow
+   * - flow_setup_fast, flow_hold_fast
+     - at least 0 ns
+     - not yet run
+     -
+     - OpenROAD flow
+
+The project's own configuration adds the rows below, from the same run. core_stability is the one row of the
+drawn core's configuration, from ``signoff run signoff/core.toml -j 2`` of the same day.
+
+.. list-table:: Rows of the project's configuration
+   :header-rows: 1
+   :widths: 26 17 22 23 12
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Source
+   * - ready_settled
+     - 0
+     - 0
+     - every corner, 20 and 120 pF
+     - extracted
+   * - wake_physics_board
+     - at most 3 us
+     - 2.393 us
+     - ss_cold, 120 pF, 10 uF
+     - extracted
+   * - wake_test_board
+     - at most 3 us
+     - 2.394 us
+     - ss_cold, 120 pF, 10 uF
+     - extracted
+   * - wake_physics_stretch_board, wake_test_stretch_board (stretch)
+     - at most 1 us
+     - 2.394 us, missed
+     - ss_cold, 120 pF, 10 uF
+     - extracted
+   * - ready_settled_board
+     - 0
+     - 0
+     - every corner, 120 pF, 10 uF
+     - extracted
+   * - pz_ratio_physics_mismatch
+     - sigma at most 0.040
+     - 0.0062
+     - tt, 30 samples
+     - extracted
+   * - pz_ratio_test_mismatch
+     - sigma at most 0.040
+     - 0.0047
+     - tt, 30 samples
+     - extracted
+   * - pz_ratio_physics_corners, pz_ratio_test_corners
+     - 0.98 to 1.02
+     - 1.000
+     - every corner
+     - extracted
+   * - double_shower
+     - at most 2 %
+     - 0.44 %
+     - ss_cold
+     - extracted
+   * - preamp_gain
+     - at least 80 dB
+     - 77.5 dB, missed (open item)
+     - ff_hot
+     - extracted
+   * - model_peaking
+     - not yet in the configuration
+     - not yet run
+     -
+     - model
+   * - core_stability (drawn core)
+     - at least 45 deg
+     - 75.4 deg
+     - ss_cold, 20 pF, test mode
+     - extracted
+
+The preamplifier's open-loop gain stays below the 80 dB that the test-mode tail asks for. The residual rows
+that this gain protects hold with margin, and the row stays on the list of open items (``signoff/pending``).
+The peaking time and its active delay at each corner and pad are tabled in the document "Design failures"
+(section "Peaking over the pad range"), and the crossings of the specification's ranges, which are not rows,
+in the document "Crossings".
+
+Sensitivity to AVDD
+-------------------
+
+The sensitivity at typical is from ``make supply`` on the extracted core on 2026-12-21 (supply bench, 100 pF
+pad returned to AVDD, low gain). A charge is the charge at IN that would give the same deviation at OUT.
+
+========= ==================== ========================= ======================= ===================
+Mode      1 mV step: charge    1 mV step: settled OUT    1 mV at 1 MHz: charge   1 mV at 1 MHz: OUT
+========= ==================== ========================= ======================= ===================
+physics   -37.6 fC             0.83 mV                   26.4 fC                 3.40 mV
+test      0.40 fC              0.82 mV                   0.40 fC                 1.00 mV
+========= ==================== ========================= ======================= ===================
+
+In physics mode 38 pF of gate capacitance that compensates the charge loop is switched onto IN and returns to
+AVSS, so it takes about 38 fC for each mV of AVDD. Against the physics full scale of 6 pC that is 0.6 % for
+each mV, and a supply that moves by more than a few mV within a shaping time must be avoided in physics mode.
+
+Power per block
+---------------
+
+The awake and idle current of each block at typical (3.3 V, 27 C, 100 pF pad) is from the block_power bench
+(``make block_power``) of 2026-12-21 on the extracted core. The bench wires the blocks as the channel top does,
+with an ammeter in each block's AVDD branch and in the level shifters' DVDD branch, wakes the channel in DC
+steps and averages each current over the second half of a 1 us transient. The bias sources the reference
+currents of the core, shaper and buffer from AVDD, so those are counted in the bias.
+
+================ ============== =============== ============== ===============
+Block            Physics, low   Physics, high   Test, low      Test, high
+================ ============== =============== ============== ===============
+bias             0.364 mA       0.364 mA        0.364 mA       0.364 mA
+core             5.050 mA       5.050 mA        5.049 mA       5.049 mA
+shaper           0.810 mA       0.799 mA        0.810 mA       0.799 mA
+buffer           0.794 mA       0.794 mA        0.794 mA       0.794 mA
+level shifters   0.45 nA        0.45 nA         0.45 nA        0.45 nA
+sum              23.155 mW      23.118 mW       23.154 mW      23.117 mW
+power bench      23.151 mW      23.114 mW       23.150 mW      23.113 mW
+================ ============== =============== ============== ===============
+
+At 3.3 V the core takes 16.66 mW (72 % of the channel), the shaper 2.67 mW, the buffer 2.62 mW and the bias
+1.20 mW. The level shifters draw under 1 nA from AVDD and about 30 pA from DVDD while idle, about 1.5 nW in
+all. The sum of the blocks is within 0.004 mW (0.02 %) of the active_mw figure of the power bench in the
+sign-off run above, which reads the channel's own pins 0.5 to 1 us after READY in a wake driven by the
+sequencer.
+
+Curves
+------
+
+The curves are drawn by ``make plots`` from benches that no row uses, each simulated by
+``signoff sim signoff/arbpulse.toml BENCH --corner tt --samples 0 -j 1`` on the extracted core, as in the
+sign-off, with the other blocks as schematics. The date in each title is that of its run.
+
+.. figure:: pulse_shapes.png
+   :alt: pulse at OUT for each mode and gain
+
+   Pulse at OUT above its baseline on a 100 pF pad at typical (shapes bench, tt, 2026-12-21, extracted
+   core): physics mode at 1 pC and test mode at 100 fC, each at low and high gain.
+
+.. figure:: transfer.png
+   :alt: peak at OUT against charge in physics mode, with the deviation from a straight line
+
+   Peak at OUT against charge from 0.1 to 6 pC in physics mode at low gain (transfer bench, which runs the
+   linearity bench of the row nonlinearity_physics, tt, 2026-12-21, extracted core). The deviation from
+   the least-squares line is given in % of the 6 pC peak. Its largest magnitude, 0.085 % at 6 pC, is the
+   row's figure at tt.
+
+.. figure:: enc_pad.png
+   :alt: ENC in test mode against pad capacitance at low and high gain
+
+   ENC in test mode against the pad capacitance at typical (enc_pad bench, tt, 2026-12-21, extracted core),
+   from 0.298 fC on 20 pF to 0.505 fC on 120 pF at low gain and 0.215 to 0.449 fC at high gain. The bench
+   measures as the noise bench does, and its 100 pF points equal that bench's figures at tt and 27 C.
+
+.. figure:: wake.png
+   :alt: WAKE, ENABLE, PRECHARGE, RESET, READY and OUT over one wake-up
+
+   One wake-up in physics mode at low gain on a 100 pF pad, with a 1 pC charge at 3 us (wake_trace bench, tt,
+   2026-12-21, extracted core). WAKE rises at 0.11 us. OUT leaves AVSS when ENABLE rises, stays about 0.45 V
+   above its baseline while RESET is closed, and settles to its baseline after RESET opens.
+
+.. figure:: core_layout.png
+   :alt: the drawn core
+
+   The drawn core, rendered from its GDS by ``make plots`` (document "Layout of the core").

@@ -29,6 +29,9 @@ trains and the channel wake within 3 us.
 The core is drawn (`layout/core.tcl`, 0.30 mm2) and every channel bench simulates its extraction. The other
 blocks are schematics. The layout is described in `doc/layout.rst`.
 
+The datasheet, `doc/datasheet.rst`, gives the ports, modes, wake sequence, every row with its figure, the
+sensitivity to AVDD, the power of each block and the main curves.
+
 ## Results
 
 Every figure below is from `signoff run signoff/arbpulse.toml -j 6 --out build/signoff/final` of 2026-12-21,
@@ -124,11 +127,12 @@ must be avoided in physics mode.
 | `ip/` | one subcircuit a file: `core`, `shaper`, `buffer`, `bias`, `levelshift`, and the channel top `arbpulse` |
 | `rtl/` | the wake sequencer |
 | `layout/` | the core's Magic script, the resistor implants, the merge and naming of the extraction, the picture |
-| `benches/` | the ngspice benches: pulse, linearity, noise, wake, power, loop, startup, supply, passive, core_loop, and the fixture that they share |
+| `benches/` | the ngspice benches: pulse, linearity, noise, wake, power, loop, startup, supply, passive, core_loop, the datasheet's block_power, shapes, transfer, enc_pad and wake_trace, and the fixture that they share |
 | `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the open items |
 | `crossings/` | the configuration of the crossings run |
 | `tests/` | measurement tests on behavioural stand-ins (`tests/cases`), planted faults (`tests/faults`) |
-| `doc/` | the layout, the crossings, the design review table and the design failures, and the picture of the core |
+| `doc/` | the datasheet, the layout, the crossings, the design review table and the design failures, and the plots and picture of the core that `make plots` draws |
+| `plots/` | the gnuplot scripts of the datasheet's plots |
 
 ## Tools
 
@@ -140,16 +144,20 @@ The project needs:
 - Magic 8.3, Netgen 1.5 and KLayout 0.30 with its Python module (`$PYTHON_EXE`, for the resistor implants
   and the picture, which KLayout offers no Tcl for).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- gnuplot 6 with its cairo terminals (Debian's gnuplot-nox), for `make plots` only.
 
-Draw the core, extract it for simulation and render its picture:
+Draw the core, extract it for simulation, and draw the datasheet's plots (outside CI): the picture of the
+core, and the pulse shapes, transfer curve, ENC against the pad and wake-up waveforms, each simulated at
+typical on the extracted core and drawn by gnuplot into `doc/`. The PNGs are committed generated files.
 
     make layout extracted plots
 
-Run the channel's main pulse bench at typical and print its figures, the sensitivity to AVDD at typical, or
-the crossings (outside CI):
+Run the channel's main pulse bench at typical and print its figures, the sensitivity to AVDD at typical, the
+power of each block at typical, or the crossings (outside CI):
 
     make pulse
     make supply
+    make block_power
     make crossings
 
 Run the tests, as CI does (build, measurement tests, `signoff run` on each configuration, open items); the
