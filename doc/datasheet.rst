@@ -8,8 +8,8 @@ shaper forms a pulse that peaks in 40 to 60 ns, and a buffer drives the 2 pF sam
 ADC. The bias is switched off between bunch trains, and the channel is ready 2.4 us after a wake request.
 
 The channel is built at transistor level in IHP SG13G2. Every analog device is an sg13_hv MOS or a kit
-passive, at AVDD = 3.0 to 3.6 V and -20 to 85 C. The wake sequencer is synthesised logic on sg13g2_stdcell
-at DVDD = 1.08 to 1.32 V. The core is drawn (0.30 mm2, described in the document "Layout of the core"), and
+passive, at AVDD = 3.0 to 3.6 V and -20 to 85 C. The wake sequencer is SystemVerilog, for synthesis onto
+sg13g2_stdcell at DVDD = 1.08 to 1.32 V. The core is drawn (0.30 mm2, described in the document "Layout of the core"), and
 the other blocks are schematics.
 
 Block diagram
@@ -171,7 +171,7 @@ Every figure below is from ``signoff run signoff/arbpulse.toml -j 6 --out build/
 buffer, bias and level shifters as schematics. "Extracted" in the source column means that netlist. Each
 figure is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot
 (3.6 V, 85 C, passives bcs) and over the pads, temperatures, decouplings and mismatch samples of its row.
-The last column gives where the worst figure was found. Stretch rows gate nothing. Rows marked "not yet run"
+The column "Where" gives the corner and conditions of the worst figure. Stretch rows gate nothing. Rows marked "not yet run"
 belong to parts that are still being built, and their figures will come from the final sign-off run.
 
 .. list-table:: Rows of the specification
