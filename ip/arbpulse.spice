@@ -15,7 +15,7 @@ xcore IN FB pz AVDD AVSS ibcore en en_b pre pre_b rst rst_b physics physics_b co
 xshaper pz VG SUM sout vref AVDD AVSS ibshaper en en_b rst rst_b high_gain high_gain_b shaper
 xbuffer sout FBK OUT AVDD AVSS ibbuffer en en_b buffer
 
-* wires between blocks, rough estimates at about 0.2 fF/um of route; no layout is drawn yet
+* wires between blocks, rough estimates at about 0.2 fF/um of route; the top level is not drawn
 xwire_pz pz AVSS cparasitic c=40f
 xwire_sout sout AVSS cparasitic c=30f
 xwire_vref vref AVSS cparasitic c=60f

@@ -103,7 +103,7 @@ asynchronous active-low reset.
 
 IN follows AVDD, because the input transistor's source is AVDD, so the pad must return to AVDD: returned to AVSS,
 a 120 pF pad would take 120 fC for each mV of AVDD. The OUT baseline moves about 0.8 mV per mV of AVDD, and the
-0.1 Ohm bound keeps the 6.9 mA wake step under 0.7 mV of AVDD with any decoupling, from 1 nF on the die with no
+0.1 Ohm bound keeps the 7 mA wake step to about 0.7 mV of AVDD with any decoupling, from 1 nF on the die with no
 board capacitor to an ordinary 10 uF ceramic. The benches use this model (1 nF by default) and run the wake rows
 at both ends.
 
