@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all sequencer layout extracted plots test pulse supply crossings signoff check clean
+.PHONY: all sequencer flow layout extracted plots test pulse supply crossings signoff check clean
 
 all: sequencer
 
@@ -14,6 +14,10 @@ sequencer: $(BUILD)/rtl/wake_sequencer.vvp
 $(BUILD)/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# the sequencer through the kit's OpenROAD flow, timed at its slow and fast corners
+flow:
+	tclsh flow/run.tcl
 
 layout: $(BUILD)/layout/core.gds
 
@@ -45,6 +49,7 @@ test: all
 	tclsh tests/devices.tcl
 	! tclsh tests/devices.tcl tests/cases/devices_ideal.spice > /dev/null
 	tclsh tests/run.tcl
+	tclsh tests/logic.tcl
 
 # the channel's main pulse bench at typical
 pulse: all
