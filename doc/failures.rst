@@ -239,6 +239,16 @@ Measurement faults in the benches
 - Device quantities saved before a ``reset`` are gone after it. The start-up bench saves the output
   currents after each reset.
 
+Flow of the wake sequencer
+--------------------------
+
+- The first flow run stopped at the power grid (PDN-0185). At 30 % utilisation the core was 49 um wide,
+  and the platform's TopMetal straps need about 54 um from their 13.6 um offset. The core utilisation is
+  now 15 % (a core of 76 um), and the stock grid is kept.
+- OpenSTA's slew, capacitance and fanout violation counts crashed the timing script with a segmentation
+  fault when they were called first in a session. ``flow/timing.tcl`` runs the three limit checks before
+  it counts.
+
 Kit checks
 ----------
 
