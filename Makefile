@@ -4,9 +4,9 @@ PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all sequencer layout extracted plots test pulse supply crossings signoff check clean
+.PHONY: all sequencer model train layout extracted plots test pulse supply crossings signoff check clean
 
-all: sequencer
+all: sequencer model
 
 sequencer: $(BUILD)/rtl/wake_sequencer.vvp
 
@@ -14,6 +14,13 @@ sequencer: $(BUILD)/rtl/wake_sequencer.vvp
 $(BUILD)/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# the channel's Verilog-A model for ngspice
+model: $(BUILD)/model/arbpulse.osdi
+
+$(BUILD)/model/arbpulse.osdi: model/arbpulse.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 layout: $(BUILD)/layout/core.gds
 
