@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# The sequencer's command bench: the reset test in Icarus, the model fit at the run's corner, then the
-# sequencer in d_cosim around the fitted model. It prints unknown_outputs and failures.
+# usage: tclsh benches/sequencer.tcl, from the project's root in a command bench of signoff
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches figures.tcl]
 

@@ -141,7 +141,36 @@ The checks are measured in the deck's control block and each is logged as ``chec
        drop until wake 3
 
 The bridges delay every output by about 2.7 ns after its clock edge, so a count reads 0.108 above its
-whole number. The stand-in tests (``tests/cases/sequencer_*.sp``) run the same deck around a behavioural
+whole number.
+
+Results of ``signoff sim signoff/arbpulse.toml sequencer flow --corner tt --samples 0 -j 2 --out
+build/signoff/logic`` (2026-12-21), on the model fitted at tt to the extracted core and the schematics of
+the other blocks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check
+     - Value
+   * - counts, every wake
+     - 1.108, 24.108, 48.108 and 96.108 (wake 2: 1.108, 24.108, 48.108)
+   * - baseline at READY, wakes 1, 3, 4
+     - 0.007, 0.007 and 0.013 mV
+   * - gain at READY, wakes 1, 3, 4
+     - below 0.001 %
+   * - settled charge height, physics and test
+     - 130.2 and 126.9 mV
+   * - wake 2: READY, and the outputs after the drop
+     - READY stays at 0, ENABLE, PRECHARGE and RESET at their sleep levels 17.7 ns after WAKE falls
+   * - ``failures``
+     - 0 of 29 checks
+   * - ``unknown_outputs`` (reset test)
+     - 0
+
+The command took 28 s of CPU time, almost all of it in the model fit. With the planted fault
+``ready_early`` (READY one count early, ``tests/faults/ready_early.patch``) the bench reads 95.108 clocks
+for READY in wakes 1, 3 and 4 and gives ``failures = 3``, so the row sequencer_bench fails. The stand-in tests (``tests/cases/sequencer_*.sp``) run the same deck around a behavioural
 channel whose baseline or gain settles too slowly, and must give exactly three failures each.
 
 Reset test
@@ -198,7 +227,7 @@ derates set again. ``violations`` is the sum of the detailed router's DRC marker
 the antenna check on the final database, and the slew, capacitance and fanout violations at both
 corners.
 
-Results of ``tclsh flow/run.tcl build/flow/second`` (2026-12-21), from the routed layout:
+Results of the run ``build/signoff/logic`` above, from the routed layout:
 
 .. list-table::
    :header-rows: 1
@@ -220,5 +249,6 @@ Results of ``tclsh flow/run.tcl build/flow/second`` (2026-12-21), from the route
 The routed block holds 60 cells (11 registers, 4 clock-tree cells, 9 buffers added by repair) on a die
 of 111.75 um square. The worst setup paths run from WAKE, whose 10 ns input delay takes most of the
 period. The worst hold check is the removal of RST_N at the slow corner and a path from the counter to
-READY at the fast corner. The run took 105 s of wall time and 122 s of CPU time (100 s user, 22 s system) with two
-threads, of which the flow's own steps took 48 s.
+READY at the fast corner. A run of the flow alone (``tclsh flow/run.tcl build/flow/second``, the same figures) took 105 s of
+wall time and 122 s of CPU time (100 s user, 22 s system) with two threads, of which the flow's own steps
+took 48 s.

@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tests/logic.tcl
-# Tests of the sequencer's reset test, of the log readers and of the flow's one-corner timing script.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches figures.tcl]
 source [file join $root flow measure.tcl]

@@ -35,7 +35,7 @@ Every figure below is from `signoff run signoff/arbpulse.toml -j 6 --out build/s
 on the extracted core (Magic's capacitance, parallel fingers merged, `make extracted`) with the other blocks
 as schematics, worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and
 ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. core_stability is from
-`signoff run signoff/core.toml -j 2` of the same day. No figure comes from a model.
+`signoff run signoff/core.toml -j 2` of the same day. No figure but the sequencer bench's comes from a model.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
@@ -60,7 +60,12 @@ ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. core_stabilit
 | shaper_stability | at least 45 deg | 87.3 deg (ff_hot) | loop |
 | buffer_stability | at least 45 deg | 67.6 deg (ff_hot) | loop |
 | bias_startup | at most 500 ns | 188 ns (ss_cold) | startup |
-| model_peak, sequencer and flow rows | | not built yet | |
+| model_peak | | not built yet | |
+| sequencer_bench | 0 | 0 failed checks of 29, around the model fitted at tt | sequencer |
+| sequencer_reset | 0 | 0 unknown outputs | sequencer |
+| flow_violations | 0 | 0 (routing DRC, antennas, slew, capacitance, fanout) | flow |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 13.487 ns (slow), 14.317 ns (fast) | flow |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.216 ns (slow), 0.152 ns (fast) | flow |
 | ready_settled, ready_settled_board (project) | 0 | 0 at every corner, pad and decoupling | wake |
 | pz_ratio_physics_corners, pz_ratio_test_corners (project) | 0.98 to 1.02 | 1.000004 at every corner | pulse |
 | pz_ratio_physics_mismatch (project) | sigma at most 0.040 | 0.0062 (30 samples at tt) | pulse |
@@ -68,6 +73,10 @@ ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. core_stabilit
 | double_shower (project) | at most 2 % | 0.44 % (ss_cold) | pulse |
 | preamp_gain (project) | at least 80 dB | 77.5 dB (ff_hot), missed | loop |
 | core_stability (drawn core) | at least 45 deg | 75.4 deg (ss_cold, 20 pF, test mode) | core_loop |
+
+The sequencer and flow rows are from `signoff sim signoff/arbpulse.toml sequencer flow --corner tt --samples 0
+-j 2 --out build/signoff/logic` of the same day. The sequencer bench drives the channel model fitted at tt, and
+the slacks are from the routed sequencer with its extracted parasitics; `doc/sequencer.rst` gives both.
 
 The spread (sigma) of the ratio of Rf·Cf to Rpz·Cpz over the 30 mismatch samples at tt is 0.62 % in
 physics mode and 0.48 % in test mode, from each sample's own device values. Over the same samples the
@@ -123,12 +132,13 @@ must be avoided in physics mode.
 |---|---|
 | `ip/` | one subcircuit a file: `core`, `shaper`, `buffer`, `bias`, `levelshift`, and the channel top `arbpulse` |
 | `rtl/` | the wake sequencer |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints, one-corner timing and the antenna check |
 | `layout/` | the core's Magic script, the resistor implants, the merge and naming of the extraction, the picture |
-| `benches/` | the ngspice benches: pulse, linearity, noise, wake, power, loop, startup, supply, passive, core_loop, and the fixture that they share |
+| `benches/` | the ngspice benches: pulse, linearity, noise, wake, power, loop, startup, supply, passive, core_loop, and the fixture that they share; the sequencer's command bench, reset test and deck around the channel model |
 | `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the open items |
 | `crossings/` | the configuration of the crossings run |
-| `tests/` | measurement tests on behavioural stand-ins (`tests/cases`), planted faults (`tests/faults`) |
-| `doc/` | the layout, the crossings, the design review table and the design failures, and the picture of the core |
+| `tests/` | measurement tests on behavioural stand-ins (`tests/cases`), planted faults (`tests/faults`), tests of the sequencer's reset test and the flow's readers (`tests/logic.tcl`) |
+| `doc/` | the sequencer, the layout, the crossings, the design review table and the design failures, and the picture of the core |
 
 ## Tools
 
@@ -140,6 +150,7 @@ The project needs:
 - Magic 8.3, Netgen 1.5 and KLayout 0.30 with its Python module (`$PYTHON_EXE`, for the resistor implants
   and the picture, which KLayout offers no Tcl for).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, OpenSTA (`sta`) and Yosys, for the sequencer's flow.
 
 Draw the core, extract it for simulation and render its picture:
 
@@ -151,6 +162,10 @@ the crossings (outside CI):
     make pulse
     make supply
     make crossings
+
+Take the sequencer through the flow and print its violations and slacks (the run stays in `build/flow`):
+
+    make flow
 
 Run the tests, as CI does (build, measurement tests, `signoff run` on each configuration, open items); the
 build of the core and the measurement tests run side by side:
