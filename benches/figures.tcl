@@ -33,3 +33,14 @@ proc ngspice_errors {text} {
     }
     return $found
 }
+
+# the errors of a deck whose checks count their own failed measures
+proc run_errors {text} {
+    set found {}
+    foreach line [ngspice_errors $text] {
+        if {![regexp {^Error: measure\s|^meas tran .* failed!$} $line]} {
+            lappend found $line
+        }
+    }
+    return $found
+}

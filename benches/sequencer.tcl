@@ -86,12 +86,7 @@ if {[catch {exec sh -c {cd "$1" && ngspice -b deck.sp} sh $check >& [file join $
 set log [read_text [file join $check log.txt]]
 
 # A measure that finds nothing fails its own check in the deck, so only other errors void the run.
-set errors {}
-foreach line [ngspice_errors $log] {
-    if {![regexp {^Error: measure\s|^meas tran .* failed!$} $line]} {
-        lappend errors $line
-    }
-}
+set errors [run_errors $log]
 if {[llength $errors] > 0} {
     fail "ngspice: [lindex $errors 0]"
 }

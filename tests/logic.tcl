@@ -56,6 +56,9 @@ expect_error figure_nan {figure "failures = nan\n" failures}
 
 # measure errors in an ngspice log
 judge ngspice_errors_found [expr {[llength [ngspice_errors "Error: unknown subckt: x1\nfailures = 0\n"]] == 1}] "one error line"
+set measured "Error: measure  x  when(WHEN) : out of interval\n meas tran x when v(a)=2 rise=1 failed!\n"
+judge run_errors_measure [expr {[llength [run_errors $measured]] == 0}] "a failed measure is left to the deck's checks"
+judge run_errors_other [expr {[llength [run_errors "${measured}Error: unknown subckt: x1\n"]] == 1}] "other errors are kept"
 judge ngspice_errors_clean [expr {[llength [ngspice_errors "failures = 0\n"]] == 0}] "no error line"
 
 # detailed routing's DRC report
