@@ -4,9 +4,9 @@ PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all sequencer layout extracted plots test pulse supply block_power crossings signoff check clean
+.PHONY: all sequencer model train flow layout extracted plots test pulse supply block_power crossings signoff check clean
 
-all: sequencer
+all: sequencer model
 
 sequencer: $(BUILD)/rtl/wake_sequencer.vvp
 
@@ -14,6 +14,17 @@ sequencer: $(BUILD)/rtl/wake_sequencer.vvp
 $(BUILD)/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# the channel's Verilog-A model for ngspice
+model: $(BUILD)/model/arbpulse.osdi
+
+$(BUILD)/model/arbpulse.osdi: model/arbpulse.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# the sequencer through the kit's OpenROAD flow, timed at its slow and fast corners
+flow:
+	tclsh flow/run.tcl
 
 layout: $(BUILD)/layout/core.gds
 
@@ -92,6 +103,7 @@ test: all
 	tclsh tests/devices.tcl
 	! tclsh tests/devices.tcl tests/cases/devices_ideal.spice > /dev/null
 	tclsh tests/run.tcl
+	tclsh tests/logic.tcl
 
 # the channel's main pulse bench at typical
 pulse: all
