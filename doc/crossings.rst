@@ -52,16 +52,16 @@ peaking and residual, which the passive crossings move most. The noise, linearit
 benches are not run at the crossings.
 
 The figures below are from the drawn core's merged extraction with the other blocks as schematics, from the
-run of 2026-12-21 on the present design. It took 13.4 minutes on 2 cores (26 CPU minutes), beside a sign-off
-run on 6 more::
+run of 2026-12-21 on the present design, after the core's sink and load mirror were lengthened for the
+open-loop gain. It took 7.7 minutes on 3 cores (21 CPU minutes)::
 
-    make crossings CROSSING_JOBS=2
+    make crossings CROSSING_JOBS=3
 
 which runs::
 
     signoff sim crossings/arbpulse.toml loop startup pulse \
         --corner slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc --at cdet=20p,120p \
-        --samples 0 -j 2 --out build/crossings
+        --samples 0 -j 3 --out build/crossings
 
 The figures are in ``build/crossings/spec``, with the judged rows in ``table.md``. The make target fails
 whenever a row is missed or not measured, as it does today (below).
@@ -84,58 +84,58 @@ Peaking is given at low and high gain, residuals at low and high gain.
    * - slow_cold, 20 pF
      - 136.8
      - 42.25, 43.25
-     - 42.75, 43.75
+     - 43.25, 43.75
      - 1.15, 1.20
-     - 1.11, 1.06
+     - 1.12, 1.07
      - 0.41
    * - slow_cold, 120 pF
      - 135.8
      - 45.25, 46.25
      - 49.75, 50.25
-     - 1.23, 1.27
-     - 1.73, 1.67
-     - 0.41
+     - 1.24, 1.27
+     - 1.79, 1.73
+     - 0.42
    * - fast_hot_low, 20 pF
      - 119.4
      - 51.25, 51.75
      - 51.25, 52.25
-     - 2.01, 2.23
-     - 2.03, 1.96
+     - 2.01, 2.24
+     - 2.02, 1.95
      - 0.25
    * - fast_hot_low, 120 pF
      - 118.7
      - 53.75, 54.75
-     - 57.75, 58.75
-     - 2.14, 2.34
-     - 3.02, 2.94
-     - 0.25
+     - 58.25, 58.75
+     - 2.14, 2.35
+     - 2.99, 2.91
+     - 0.26
    * - slow_mos_fast_rc, 20 pF
      - 130.5
-     - 41.25, 41.75
+     - 41.25, 42.25
      - 42.25, 42.75
      - 0.76, 0.89
      - 0.77, 0.74
-     - 0.48
+     - 0.50
    * - slow_mos_fast_rc, 120 pF
      - 129.5
      - 44.25, 44.75
-     - 48.25, 49.25
-     - 0.83, 0.95
-     - 1.56, 1.52
-     - 0.54
+     - 48.75, 49.25
+     - 0.84, 0.96
+     - 1.60, 1.56
+     - 0.57
    * - fast_mos_slow_rc, 20 pF
      - 127.1
      - 51.25, 52.25
      - 51.25, 52.25
-     - 2.82, 2.99
-     - 2.82, 2.74
+     - 2.83, 3.00
+     - 2.83, 2.74
      - 0.16
    * - fast_mos_slow_rc, 120 pF
      - 126.5
      - 54.25, 55.25
      - 57.75, 58.75
-     - 2.97, 3.10
-     - 3.54, 3.45
+     - 2.98, 3.11
+     - 3.54, 3.44
      - 0.16
 
 The ratio of Rf·Cf to Rpz·Cpz read from the devices is 1.000 at every crossing in both modes. The active
@@ -159,77 +159,77 @@ Phase margins are in degrees. The shaper's margin is given at low and high gain.
      - Buffer
      - Preamp gain (dB)
    * - slow_cold, 20 pF
-     - 76.2
-     - 90.2
-     - 67.6
-     - 90.2
-     - 91.1, 102.6
-     - 64.6
+     - 74.1
+     - 87.7
+     - 65.4
+     - 87.6
+     - 91.1, 102.5
+     - 64.5
      - 71.5
-     - 79.7
+     - 82.1
    * - slow_cold, 120 pF
-     - 92.0
-     - 89.3
-     - 70.5
-     - 89.1
-     - 91.1, 102.6
-     - 64.6
+     - 91.5
+     - 88.4
+     - 67.1
+     - 88.0
+     - 91.1, 102.5
+     - 64.5
      - 71.5
-     - 79.7
+     - 82.1
    * - fast_hot_low, 20 pF
-     - 77.1
-     - 95.2
-     - 65.9
-     - 95.1
-     - 89.6, 102.6
+     - 75.1
+     - 92.8
+     - 63.6
+     - 92.7
+     - 89.5, 102.5
      - 60.2
      - 70.2
-     - 77.7
+     - 81.1
    * - fast_hot_low, 120 pF
-     - 92.9
-     - 89.1
-     - 68.9
-     - 88.8
-     - 89.6, 102.6
+     - 92.1
+     - 88.2
+     - 66.0
+     - 87.8
+     - 89.5, 102.5
      - 60.2
      - 70.2
-     - 77.7
+     - 81.1
    * - slow_mos_fast_rc, 20 pF
-     - 77.6
-     - 85.5
-     - 69.1
-     - 85.4
-     - 89.3, 99.1
+     - 75.6
+     - 83.0
+     - 67.0
+     - 82.9
+     - 89.2, 99.0
      - 59.5
      - 68.1
-     - 77.2
+     - 80.1
    * - slow_mos_fast_rc, 120 pF
-     - 93.5
-     - 89.9
-     - 70.0
-     - 89.6
-     - 89.3, 99.1
+     - 92.9
+     - 88.9
+     - 67.0
+     - 88.6
+     - 89.2, 99.0
      - 59.5
      - 68.1
-     - 77.2
+     - 80.1
    * - fast_mos_slow_rc, 20 pF
-     - 75.4
-     - 93.2
-     - 62.3
-     - 93.0
-     - 91.7, 106.7
+     - 73.2
+     - 90.9
+     - 59.7
+     - 90.7
+     - 91.6, 106.6
      - 65.7
      - 74.0
-     - 81.4
+     - 84.6
    * - fast_mos_slow_rc, 120 pF
-     - 91.3
-     - 87.8
-     - 69.1
-     - 87.5
-     - 91.7, 106.7
+     - 90.6
+     - 86.9
+     - 66.9
+     - 86.5
+     - 91.6, 106.6
      - 65.7
      - 74.0
-     - 81.4
+     - 84.6
 
 Every operating point of the loop bench converged at every crossing.
 
@@ -243,16 +243,16 @@ Start-up bench
      - ENABLE to bias settled (ns)
      - Supply ramp to bias settled (ns)
    * - slow_cold
-     - 182.1
+     - 182.2
      - 1035
    * - fast_hot_low
-     - 165.9
+     - 165.7
      - 1032
    * - slow_mos_fast_rc
-     - 182.8
+     - 182.7
      - 1023
    * - fast_mos_slow_rc
-     - 59.6
+     - 60.8
      - 1046
 
 The pad does not change the start-up figures by more than 1 ns.
@@ -263,9 +263,8 @@ Rows missed at the crossings
 - main_gain_typical is a row of the typical corner alone, but the run judges it at the crossings too, because
   ``--corner`` replaces every row's corners. At fast_hot_low it gives 119.4 mV (20 pF) and 118.7 mV (120 pF)
   against its 120 to 147 mV. main_gain_corners, the row that spans the corners, holds there (107 to 160 mV).
-- preamp_gain, a project row of at least 80 dB that is open in the sign-off, gives 77.2 to 81.4 dB.
-
-Every other row run here is met at every crossing.
+Every other row run here is met at every crossing, preamp_gain among them (80.1 to 84.6 dB against at
+least 80 dB, lowest at slow_mos_fast_rc).
 
 Earlier runs
 ------------
@@ -274,5 +273,7 @@ The crossings were first run on the shaper whose Ri and Rb were both rsil. There
 fast_hot_low peaked at 60.25 ns at high gain, 0.25 ns past the peaking window, because rsil rises 18 % at
 85 C on a typical sheet, and the 1 pC peak fell to 108 mV at fast_hot_low. Ri went back to rppd, which
 brought the peaking back inside the window and the gain there to 119 mV (failures document, section on
-peaking over the pad range). The crossing corners are not rows of the sign-off configuration, because a
+peaking over the pad range). A second run, on the core before its sink and load mirror were lengthened, gave
+the same peaking and residual figures within 0.5 ns and 0.1 %, and a preamplifier gain of 77.2 to 81.4 dB.
+The crossing corners are not rows of the sign-off configuration, because a
 corner there runs every row of the specification, and four more corners would more than double the CI time.
