@@ -263,6 +263,7 @@ Rows missed at the crossings
 - main_gain_typical is a row of the typical corner alone, but the run judges it at the crossings too, because
   ``--corner`` replaces every row's corners. At fast_hot_low it gives 119.4 mV (20 pF) and 118.7 mV (120 pF)
   against its 120 to 147 mV. main_gain_corners, the row that spans the corners, holds there (107 to 160 mV).
+
 Every other row run here is met at every crossing, preamp_gain among them (80.1 to 84.6 dB against at
 least 80 dB, lowest at slow_mos_fast_rc).
 
