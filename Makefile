@@ -57,6 +57,11 @@ test: all
 pulse: all
 	signoff sim signoff/arbpulse.toml pulse --corner tt --samples 0
 
+# the model over a bunch train at typical, fitted through signoff, with the pile-up record; not in CI
+train: all layout extracted
+	signoff sim signoff/arbpulse.toml model --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/train
+	tclsh model/train.tcl $(BUILD)/signoff/train/spec/model/tt doc/train.rst
+
 # the channel's sensitivity to AVDD at typical, for the datasheet
 supply: all
 	signoff sim signoff/arbpulse.toml supply --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/supply

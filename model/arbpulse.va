@@ -18,7 +18,8 @@ module arbpulse_model(in, out, avdd, avss, enable, reset, mode, gain);
     parameter real rf_physics = 25e3 from (0:inf);
     parameter real cf_test = 0.5e-12 from (0:inf);
     parameter real rf_test = 500e3 from (0:inf);
-    parameter real tau_core = 1e-9 from (0:inf);
+    parameter real tau_core_physics = 1e-9 from (0:inf);
+    parameter real tau_core_test = 3e-9 from (0:inf);
     parameter real r_reset_core = 10e3 from (0:inf);
     parameter real fc_drop = 0.7;
     parameter real fc_min = 0.5;
@@ -53,7 +54,7 @@ module arbpulse_model(in, out, avdd, avss, enable, reset, mode, gain);
     localparam real gs = 1e-3;
 
     real supply, enabled, physics, high, clear, cleared, bias;
-    real iin, cf, rf, rs;
+    real iin, cf, rf, tau_core, rs;
     real fc_level, fc_signal, drv_level, drv_signal, out_level, out_top;
 
     analog function real logic_level;
@@ -88,6 +89,7 @@ module arbpulse_model(in, out, avdd, avss, enable, reset, mode, gain);
         // preamplifier, FC falls for positive charge
         cf = physics*cf_physics + (1 - physics)*cf_test;
         rf = physics*rf_physics + (1 - physics)*rf_test;
+        tau_core = physics*tau_core_physics + (1 - physics)*tau_core_test;
         I(charge) <+ ddt(cf*V(charge)) + V(charge)*(1/rf + cleared/r_reset_core) + iin;
         I(fc) <+ gs*(V(fc) - V(charge)) + ddt(gs*tau_core*V(fc));
 

@@ -29,7 +29,7 @@ proc write_file {path text} {
 proc errors {log} {
     set found {}
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|error:|failed!|= +failed|timestep too small|simulation\(s\) aborted|no such vector|no such variable|can't evaluate|undefined parameter|unable to open|not available or has zero length|equals what|invalid} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\b|error:|failed!|= +failed|timestep too small|simulation\(s\) aborted|no such vector|no such variable|can't evaluate|undefined parameter|unable to open|not available or has zero length|equals what|invalid|no such file} $line]} {
             lappend found [string trim $line]
         }
     }

@@ -26,6 +26,7 @@ meas tran vref find v(vref) at=1.4u
 let core_level = ibcore*(1 - exp(-1))
 meas tran core_rise when i(vcore)=core_level rise=1
 let tau_bias = core_rise - 100.5n
+print tau_bias
 if tau_bias <= 0 or ibcore <= 0 or ibshaper <= 0 or ibbuffer <= 0
   echo "error: a bias figure of the fit is out of range"
 else

@@ -64,6 +64,14 @@ let out_half = (out_base + out_final)/2
 meas tran half_at when v(out)=out_half rise=1
 let tau_buffer = half_at - 20.5n
 
+* the fitted values, for the log
+echo "out_drop = $out_drop"
+echo "buffer_gain = $buffer_gain"
+echo "rout = $rout"
+echo "out_headroom = $out_headroom"
+echo "out_soft = $out_soft"
+print tau_buffer
+
 if $buffer_gain <= 0 or $rout <= 0 or $out_soft <= 0 or tau_buffer <= 0
   echo "error: a buffer figure of the fit is out of range"
 else

@@ -67,63 +67,64 @@ let ro = ($drv_up - v({$core}.drv))/20u
 set ro = $&ro
 alter iprobe dc = 0
 
-* physics pulses on two pads: gain, Rf Cf and the rise
-* The rise lags the charge's centre by rin times the pad plus a fixed delay, as one pole would.
+* pulses of 1 pC in physics mode on two pads, then 50 fC in test mode
+* The delay of the core is the first moment of its response at DRV: the area that the response lacks against
+* an undelayed one of the same height and decay, over the height. In physics mode it grows with the pad as
+* rin times the pad. Each height is taken at 200 ns and carried back to the charge's centre.
 alter @icharge[pulse] = [ 0 0.1m 100n 1n 1n 9n 1 ]
-alter cpad = 20p
-tran 0.1n 300n 0 0.5n
-meas tran fc_base avg v({$core}.fc) from=80n to=100n
-meas tran fc_early find v({$core}.fc) at=200n
-meas tran fc_late find v({$core}.fc) at=290n
-let tau_small = 90n/ln((fc_base - fc_early)/(fc_base - fc_late))
-let half = fc_base - (fc_base - fc_early)*exp(94.5n/tau_small)/2
-meas tran cross_small when v({$core}.fc)=half fall=1
-let half = fc_base - (fc_base - fc_early)*exp((200n - cross_small)/tau_small)/2
-meas tran cross_small when v({$core}.fc)=half fall=1
-set cross_small = $&cross_small
-alter cpad = 100p
-tran 0.1n 500n 0 0.5n
-meas tran fc_base avg v({$core}.fc) from=80n to=100n
-meas tran drv_base avg v({$core}.drv) from=80n to=100n
-meas tran fc_early find v({$core}.fc) at=200n
-meas tran fc_late find v({$core}.fc) at=450n
-meas tran drv_early find v({$core}.drv) at=200n
-let tau_physics = 250n/ln((fc_base - fc_early)/(fc_base - fc_late))
-let half = fc_base - (fc_base - fc_early)*exp(94.5n/tau_physics)/2
-meas tran cross_large when v({$core}.fc)=half fall=1
-let step_physics = (fc_base - fc_early)*exp((200n - cross_large)/tau_physics)
-let half = fc_base - step_physics/2
-meas tran cross_large when v({$core}.fc)=half fall=1
-let step_physics = (fc_base - fc_early)*exp((200n - cross_large)/tau_physics)
-let cf_physics = 1p/step_physics
-let rf_physics = tau_physics/cf_physics
-let follower_gain = (drv_base - drv_early)/(fc_base - fc_early)
-let rin = (cross_large - $cross_small)/80p
-let tau_core = cross_large - 105.5n - rin*100p
+* cases: 1 physics on 20 pF, 2 physics on 100 pF, 3 test on 100 pF
+foreach case 1 2 3
+  if $case = 1
+    alter cpad = 20p
+  end
+  if $case = 2
+    alter cpad = 100p
+  end
+  if $case = 3
+    alter vmode dc = 0
+    alter vmode_b dc = $supply
+    alter @icharge[pulse] = [ 0 5u 100n 1n 1n 9n 1 ]
+  end
+  tran 0.1n 460n 0 0.5n
+  meas tran fc_base avg v({$core}.fc) from=80n to=100n
+  meas tran fc_early find v({$core}.fc) at=200n
+  meas tran drv_base avg v({$core}.drv) from=80n to=100n
+  meas tran drv_early find v({$core}.drv) at=200n
+  meas tran drv_late find v({$core}.drv) at=450n
+  meas tran drv_area integ v({$core}.drv) from=95n to=200n
+  let tau = 250n/ln((drv_base - drv_early)/(drv_base - drv_late))
+  let area = drv_base*105n - drv_area
+  let delay = 0
+  repeat 4
+    let height = (drv_base - drv_early)*exp((94.5n - delay)/tau)
+    let delay = 94.5n + tau*ln(1 - area/(height*tau))
+  end
+  let fc_height = (fc_base - fc_early)*exp((94.5n - delay)/tau)
+  let follower_gain = (drv_base - drv_early)/(fc_base - fc_early)
+  set delay_{$case} = $&delay
+  set tau_{$case} = $&tau
+  set fc_height_{$case} = $&fc_height
+  set follower_gain_{$case} = $&follower_gain
+end
+alter @icharge[pulse] = [ 0 0 100n 1n 1n 9n 1 ]
+
+let rin = ($delay_2 - $delay_1)/80p
+let tau_core_physics = $delay_2 - rin*100p
+let tau_core_test = $delay_3 - rin*100p
+let cf_physics = 1p/$fc_height_2
+let rf_physics = $tau_2/cf_physics
+let cf_test = 50f/$fc_height_3
+let rf_test = $tau_3/cf_test
 set rin = $&rin
-set tau_core = $&tau_core
+set tau_core_physics = $&tau_core_physics
+set tau_core_test = $&tau_core_test
 set cf_physics = $&cf_physics
 set rf_physics = $&rf_physics
-set follower_gain = $&follower_gain
-let check = rin*tau_core*cf_physics*follower_gain
-set physics_check = $&check
-
-* test pulse of 50 fC
-alter vmode dc = 0
-alter vmode_b dc = $supply
-alter @icharge[pulse] = [ 0 5u 100n 1n 1n 9n 1 ]
-tran 0.1n 500n 0 0.5n
-meas tran fc_base avg v({$core}.fc) from=80n to=100n
-meas tran fc_early find v({$core}.fc) at=200n
-meas tran fc_late find v({$core}.fc) at=450n
-let tau_test = 250n/ln((fc_base - fc_early)/(fc_base - fc_late))
-let half = fc_base - (fc_base - fc_early)*exp(94.5n/tau_test)/2
-meas tran cross_test when v({$core}.fc)=half fall=1
-let cf_test = 50f/((fc_base - fc_early)*exp((200n - cross_test)/tau_test))
-let rf_test = tau_test/cf_test
 set cf_test = $&cf_test
 set rf_test = $&rf_test
-alter @icharge[pulse] = [ 0 0 100n 1n 1n 9n 1 ]
+set follower_gain = $follower_gain_2
+let check = rin*tau_core_physics*tau_core_test
+set physics_check = $&check
 
 * reset switch across Rf, test mode
 alter vrst dc = $supply
@@ -158,15 +159,33 @@ meas dc drv_knee when drv_straight=drv_min fall=1
 meas dc drv_at_knee find v({$core}.drv) at=drv_knee
 let drv_soft = (drv_at_knee - drv_min)/ln(2)
 
+* the fitted values, for the log
+echo "vin_drop = $vin_drop"
+echo "rin = $rin"
+echo "tau_core_physics = $tau_core_physics"
+echo "tau_core_test = $tau_core_test"
+echo "cf_physics = $cf_physics"
+echo "rf_physics = $rf_physics"
+echo "cf_test = $cf_test"
+echo "rf_test = $rf_test"
+echo "r_reset_core = $r_reset_core"
+echo "fc_drop = $fc_drop"
+echo "follower_gain = $follower_gain"
+echo "drv_drop = $drv_drop"
+echo "ro = $ro"
+echo "rpz = $rpz"
+echo "cpz = $cpz"
+print fc_min fc_soft drv_min drv_soft
+
 * checks
-if $ro <= 0 or $r_reset_core <= 0 or $physics_check <= 0 or fc_soft <= 0 or drv_soft <= 0
+if $ro <= 0 or $r_reset_core <= 0 or $physics_check <= 0 or $follower_gain <= 0 or fc_soft <= 0 or drv_soft <= 0
   echo "error: a core figure of the fit is out of range"
 else
-  echo "+ vin_drop=$vin_drop rin=$rin tau_core=$tau_core" > core.model
+  echo "+ vin_drop=$vin_drop rin=$rin tau_core_physics=$tau_core_physics tau_core_test=$tau_core_test" > core.model
   echo "+ cf_physics=$cf_physics rf_physics=$rf_physics cf_test=$cf_test rf_test=$rf_test r_reset_core=$r_reset_core" >> core.model
   echo "+ fc_drop=$fc_drop follower_gain=$follower_gain drv_drop=$drv_drop ro=$ro rpz=$rpz cpz=$cpz" >> core.model
   echo "+ fc_min=$&fc_min fc_soft=$&fc_soft drv_min=$&drv_min drv_soft=$&drv_soft" >> core.model
   let series = $rpz + $ro
-  echo ".param core_drv_level=$drv_level core_series=$&series" > core.param
+  echo ".param core_drv_level=$drv_level core_series=$&series core_rpz=$rpz core_cpz=$cpz core_ro=$ro" > core.param
 end
 .endc

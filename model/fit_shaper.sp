@@ -1,15 +1,26 @@
-* shaper alone for the model fit, PZ driven at the core's DRV level, VREF and bias from the bias block
+* shaper alone for the model fit, PZ driven at the core's DRV level, VREF and bias from the bias block,
+* SOUT loaded by the buffer
 * The deck is included after the corner's header, the cells, bias.param and core.param. It writes
 * shaper.model and shaper.param in the working folder.
 
 vsupply avdd 0 {vdd}
 ibias avdd ibias {bias_ibshaper}
 vref vref 0 {bias_vref}
-vpz drv 0 pulse({core_drv_level} {core_drv_level-30m} 20n 1n 1n 1 2)
+vpz drv 0 dc {core_drv_level} ac 1
 * Rpz and the follower's output resistance set the baseline, as in the channel, and are shorted for the
 * measures of the signal path.
 rseries drv pz {core_series}
 csout sout 0 30f
+
+* the core's pole-zero network and follower, carried into the control block
+vcore_rpz core_rpz 0 {core_rpz}
+vcore_cpz core_cpz 0 {core_cpz}
+vcore_ro core_ro 0 {core_ro}
+
+* the buffer on the sampling capacitor as SOUT's load, whose input capacitance adds to the RC
+ibuffer avdd ibuffer {bias_ibbuffer}
+xload sout out out avdd 0 ibuffer en en_b buffer
+xsample out 0 cap_cmim w=36.46u l=36.46u
 
 * asleep, low gain
 ven en 0 0
@@ -91,17 +102,45 @@ let sout_soft = (sout_top - sout_at_knee)/ln(2)
 set sout_top = $&sout_top
 set sout_soft = $&sout_soft
 
-* step of 30 mV at PZ, about the CR edge of 1 pC: the RC from the late part, the rest as one pole
-* Past the amplifier's delay the step rises as one RC, whose 50 % and 90 % points lie RC ln(5) apart.
-tran 0.1n 400n 0 0.5n
-meas tran sout_base avg v(sout) from=5n to=20n
-meas tran sout_final find v(sout) at=390n
-let sout_half = sout_base + (sout_final - sout_base)/2
-let sout_most = sout_base + 0.9*(sout_final - sout_base)
-meas tran half_at when v(sout)=sout_half rise=1
-meas tran most_at when v(sout)=sout_most rise=1
-let tau_rc = (most_at - half_at)/ln(5)
-let tau_shaper = half_at - 20.5n - tau_rc*ln(2)
+* the RC and the amplifier's delay as two poles, from the response at the centre of the pulse's band
+* With the phase p and the magnitude m over the DC gain at w, two poles x/w and y/w satisfy x + y = sin(-p)/m
+* and x y = 1 - cos(p)/m. The MOS capacitor of the RC grows towards low frequencies, as its midpoint moves
+* on 1.4 us, so the poles are matched where the CR-RC pulse has its spectral peak, 1/(2 pi sqrt(CR RC)). A
+* first pass at 3 MHz gives the RC for the second.
+let cr = v(core_cpz)*v(core_rpz)*($ri + v(core_ro))/(v(core_rpz) + $ri + v(core_ro))
+set cr = $&cr
+set frequency = 3meg
+foreach pass 1 2
+  ac lin 1 $frequency $frequency
+  let omega = 2*pi*$frequency
+  let response = -v(sout)*$ri/$rs_low
+  let magnitude = mag(response)
+  let phase = ph(response)
+  let poles_sum = sin(-phase)/magnitude
+  let poles_product = 1 - cos(phase)/magnitude
+  let discriminant = poles_sum^2 - 4*poles_product
+  if discriminant < 0 or poles_product <= 0
+    echo "error: the shaper's response fits no two real poles"
+  end
+  let tau_shaper = real((poles_sum - sqrt(abs(discriminant)))/2/omega)
+  let tau_rc = real((poles_sum + sqrt(abs(discriminant)))/2/omega)
+  let centre = 1/(2*pi*sqrt($cr*tau_rc))
+  set frequency = $&centre
+  set tau_shaper = $&tau_shaper
+  set tau_rc = $&tau_rc
+end
+let tau_shaper = $tau_shaper
+let tau_rc = $tau_rc
+
+* the fitted values, for the log
+echo "sout_level = $sout_level"
+echo "ri = $ri"
+echo "rs_low = $rs_low"
+echo "rs_high = $rs_high"
+echo "r_reset_shaper = $r_reset_shaper"
+echo "sout_top = $sout_top"
+echo "sout_soft = $sout_soft"
+print tau_shaper tau_rc
 
 if $ri <= 0 or $rs_low <= 0 or $rs_high <= 0 or $r_reset_shaper <= 0 or tau_rc <= 0 or tau_shaper <= 0 or $sout_soft <= 0
   echo "error: a shaper figure of the fit is out of range"

@@ -1,0 +1,283 @@
+Verilog-A model of the channel
+==============================
+
+The model ``arbpulse_model`` (``model/arbpulse.va``) describes the channel as a set of equations. It uses
+only continuous-time constructs (``ddt`` and smooth functions), so OpenVAF compiles it for ngspice. ``make``
+builds ``build/model/arbpulse.osdi``. Every parameter is taken from runs of the blocks alone at the corner of
+a sign-off run, by ``model/fit.tcl``, which writes the model card ``arbpulse_fit`` into the run folder as
+``model.lib``. A deck loads the OSDI file (``osdi`` in its spiceinit or control block), includes
+``model.lib`` and instantiates the channel as::
+
+    nchannel in out avdd avss enable reset mode gain arbpulse_fit
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - in
+     - inout
+     - pad. It is held ``vin_drop`` below AVDD through ``rin``, and the current through ``rin`` is the charge
+       that the preamplifier integrates (positive charge into the pin).
+   * - out
+     - output
+     - OUT, driven through ``rout``. The pulse rises from the baseline.
+   * - avdd, avss
+     - supply
+     - every level of the model is referred to AVDD (IN, FC, DRV and the OUT baseline) or to AVSS (the
+       lower limits of FC and DRV), as in the channel. The model draws no supply current.
+   * - enable, reset, mode, gain
+     - input
+     - DVDD logic against avss, switching at ``vlogic``/2 with a smooth step 5 % of ``vlogic`` wide.
+       PRECHARGE has no port.
+
+Equations
+---------
+
+Signals are deviations from the awake operating point. The logic inputs give smooth weights between 0 and
+1: e (enable), p (mode, physics), h (gain, high) and r (reset).
+
+Bias and sleep. The bias state b follows e with ``tau_bias``. OUT is b times its awake level against avss,
+so OUT sits at AVSS in sleep, and IN is held ``b * vin_drop`` below AVDD. The clearing weight
+c = r + 1 - e shorts Cf and Rs while RESET is high or the channel sleeps.
+
+Preamplifier. The current into IN is i = (V(in) - V(avdd) + b * vin_drop)/rin, so the pad and ``rin`` form
+the pad-dependent part of the rise. The charge node q obeys
+
+    Cf dq/dt + q (1/Rf + c/r_reset_core) = -i
+
+with Cf and Rf blended by p between ``cf_physics``, ``rf_physics`` and ``cf_test``, ``rf_test``. FC follows q
+through one pole of ``tau_core_physics`` or ``tau_core_test``.
+
+Swing. FC = AVDD - ``fc_drop`` + v(fc) is limited smoothly from below at AVSS + ``fc_min``, with
+L + w ln(1 + exp((x - L)/w)) and the width ``fc_soft``. DRV = AVDD - ``drv_drop`` + ``follower_gain`` times the
+limited FC signal is limited the same way at ``drv_min`` with ``drv_soft``. OUT is limited from above at
+AVDD - ``out_headroom`` with ``out_soft``.
+
+Pole-zero network. The DRV signal drives ``ro`` (the follower's output resistance), then Rpz in parallel
+with Cpz (``rpz``, ``cpz``) into ``ri`` at the shaper's virtual ground. The Rf·Cf tail and Rpz·Cpz are
+separate parameters, so a ratio error leaves a tail as on transistors, and the CR time constant
+Cpz (Rpz || (Ri + Ro)) follows from the elements.
+
+Shaper and buffer. The shaper's output is -Rs v(pz)/Ri through one pole of ``tau_shaper``, with Rs blended
+by h between ``rs_low`` and ``rs_high`` and shorted by ``r_reset_shaper`` under c. The RC is one pole of
+``tau_rc``. The buffer is a gain ``buffer_gain`` with one pole of ``tau_buffer``, and OUT's baseline is
+AVDD - ``out_drop``.
+
+Fit
+---
+
+``model/fit.tcl`` runs four decks in ``$SIGNOFF_DIR`` in order, each block alone with the corner's header
+and the cells of the run (the core is its extraction where the configuration names it). Each deck writes
+its part of the model card and the levels that the next one needs. The fit fails when a deck reports an
+error or a failed measure, when a figure is out of range, or when a parameter of the model is missing from
+the card. It prints no figures, and its logs stay in the run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - Measure
+   * - ``vlogic``, ``tau_bias``
+     - bias, woken from sleep, outputs held at 1 V
+     - DVDD of the corner; time from ENABLE to 1 - 1/e of the core's settled bias current. The currents and
+       VREF feed the other decks.
+   * - ``vin_drop``, ``fc_drop``, ``drv_drop``, ``rpz``, ``cpz``
+     - core, fed by the bias current, 100 pF pad to AVDD, PZ open
+     - awake operating point; Rpz and Cpz as the devices' own values
+   * - ``ro``
+     - core
+     - DRV against ±10 uA drawn through Rpz
+   * - ``cf_physics``, ``rf_physics``, ``follower_gain``
+     - core, 1 pC in physics mode
+     - FC at 200 ns carried back to the charge's centre with the decay from DRV at 200 and 450 ns; DRV over
+       FC at 200 ns
+   * - ``rin``, ``tau_core_physics``
+     - core, 1 pC on 20 and 100 pF
+     - first moment of DRV (the area that it lacks against an undelayed response, over its height); its
+       growth with the pad gives ``rin``, the rest is the pole
+   * - ``cf_test``, ``rf_test``, ``tau_core_test``
+     - core, 50 fC in test mode on 100 pF
+     - as in physics mode, with ``rin`` from physics mode
+   * - ``r_reset_core``
+     - core, test mode, RESET high
+     - FC against 1 uA into IN, with Rf taken out
+   * - ``fc_min``, ``fc_soft``, ``drv_min``, ``drv_soft``
+     - core, physics mode, DC input current of 0 to 150 uA
+     - lowest level of the sweep; the width from the level where the straight line from the operating point
+       meets the limit
+   * - ``ri``, ``rs_low``, ``rs_high``, ``r_reset_shaper``
+     - shaper, PZ driven from the core's DRV level, VREF from the bias, SOUT loaded by the buffer
+     - input resistance and DC gain for 20 mV at PZ, at each gain and with RESET high. The baseline is set
+       through Rpz and Ro in series, as in the channel.
+   * - ``tau_rc``, ``tau_shaper``
+     - shaper
+     - two real poles matched to the magnitude and phase at the spectral peak of the CR-RC pulse,
+       1/(2 pi sqrt(CR RC)), with CR from the core's elements and ``ri`` (a first pass at 3 MHz gives RC)
+   * - ``out_headroom``, ``out_soft``
+     - shaper, PZ driven down by up to 1 V
+     - highest SOUT of the sweep and its width, carried through the buffer's gain
+   * - ``out_drop``, ``buffer_gain``, ``rout``, ``tau_buffer``
+     - buffer, SOUT at the shaper's baseline, 2 pF sampling capacitor
+     - operating point, DC gain, ±10 uA at OUT, and the 50 % delay of a 30 mV step
+
+The RC of the shaper charges a MOS capacitance whose midpoint moves on 1.4 us, so its capacitance grows
+towards low frequencies and its step response is not one exponential. Matched at 3 MHz, ``tau_rc`` came out
+29.8 ns, against about 27.9 ns from the 50 % and 90 % points of a step and 29.0 ns at the spectral peak that
+the fit now uses (all at tt).
+
+Model bench
+-----------
+
+The command bench ``model`` (``tclsh model/bench.tcl``, cells core, shaper, buffer, bias and levelshift) runs
+the fit, then the channel on transistors (``model/channel.sp``) and the fitted model (``model/compare.sp``)
+with the stimulus and fixture of case 0 of the pulse bench: 1 pC in 10 ns centred at 105.5 ns, physics
+mode, low gain, the 100 pF pad. ``model/peak.ngs`` measures both pulses from their raw files in ngspice and
+prints peak_error_pct = 100 |model/transistors - 1|, peaking_ns (the model's own peaking), model_peak_mv,
+channel_peak_mv and channel_peaking_ns. The bench exits non-zero when a simulation fails or a figure is
+missing. Its measure is tested by ``tests/cases/model_peak_*.sp`` and the fit's decks by
+``tests/cases/model_fit_*.sp`` on behavioural stand-ins with known values.
+
+Each corner below was run with ``signoff sim signoff/arbpulse.toml model --corner CORNER --samples 0 -j 1
+--out build/signoff/model_CORNER`` on 2026-12-21, beside other jobs on the shared machine. The transistor
+figures are from the channel with the extracted core (merged fingers) and the other blocks as schematics;
+the model figures are from the model fitted in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak, transistors (extracted)
+     - Peak, model
+     - peak_error_pct (model_peak, at most 2 %)
+     - Peaking, transistors (extracted)
+     - Peaking, model (model_peaking, 40 to 60 ns)
+     - CPU time of the bench
+   * - tt
+     - 128.70 mV
+     - 128.27 mV
+     - 0.334
+     - 48.75 ns
+     - 48.25 ns
+     - 47 s
+   * - ss_cold
+     - 126.83 mV
+     - 126.42 mV
+     - 0.325
+     - 52.25 ns
+     - 51.75 ns
+     - 50 s
+   * - ff_hot
+     - 129.54 mV
+     - 129.10 mV
+     - 0.336
+     - 44.75 ns
+     - 44.25 ns
+     - 47 s
+
+The fit alone took 15 s and the channel's deck alone 18 s at tt, each run by hand on the same netlists; the
+model's deck takes about 1 s.
+
+Fitted parameters
+-----------------
+
+From the same runs (``model.lib`` in each run folder):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``vlogic`` (V)
+     - 1.2
+     - 1.08
+     - 1.32
+   * - ``tau_bias`` (ns)
+     - 15.3
+     - 18.6
+     - 12.4
+   * - ``vin_drop`` (V)
+     - 0.688
+     - 0.778
+     - 0.586
+   * - ``rin`` (Ohm)
+     - 23.3
+     - 26.9
+     - 20.1
+   * - ``tau_core_physics``, ``tau_core_test`` (ns)
+     - 1.42, 3.42
+     - 1.50, 3.71
+     - 1.28, 3.28
+   * - ``cf_physics`` (pF), ``rf_physics`` (kOhm)
+     - 10.14, 25.04
+     - 11.14, 27.35
+     - 9.14, 22.80
+   * - ``cf_test`` (pF), ``rf_test`` (kOhm)
+     - 0.523, 499.7
+     - 0.570, 544.6
+     - 0.478, 455.9
+   * - ``follower_gain``, ``ro`` (Ohm)
+     - 0.857, 113
+     - 0.849, 125
+     - 0.864, 106
+   * - ``rpz`` (kOhm), ``cpz`` (pF)
+     - 24.86, 9.995
+     - 27.15, 10.99
+     - 22.63, 9.004
+   * - ``ri``, ``rs_low``, ``rs_high`` (kOhm)
+     - 7.06, 22.29, 44.38
+     - 7.71, 24.32, 48.44
+     - 6.43, 20.32, 40.40
+   * - ``tau_rc``, ``tau_shaper`` (ns)
+     - 29.0, 3.40
+     - 27.2, 4.49
+     - 30.8, 2.31
+   * - ``tau_buffer`` (ns), ``rout`` (Ohm)
+     - 0.67, 5.8
+     - 0.78, 6.2
+     - 0.58, 5.4
+   * - ``fc_min``, ``drv_min`` (V)
+     - 0.088, 0.000
+     - 0.072, 0.000
+     - 0.106, 0.000
+   * - ``out_headroom`` (V)
+     - 0.019
+     - 0.021
+     - 0.019
+
+Planted fault
+-------------
+
+``tests/faults/rb_length_slip.patch`` writes Rb of the shaper 1567 um long instead of 567 um. The fit
+follows the faulty shaper, so the model still matches the transistors (peak_error_pct 0.15 to 0.38 %), and
+only its own peaking shows the fault: 73.75 ns at tt, 80.25 ns at ss_cold and 66.25 ns at ff_hot, against
+the 60 ns of model_peaking (the transistors peak 0.5 to 1 ns later). This was run through ``signoff run --only faults`` on a trial configuration that
+holds the model bench, the model_peaking row and this fault alone, since a fault's clean run otherwise
+runs every row of the configuration.
+
+Pile-up
+-------
+
+``make train`` fits the model at tt through signoff and runs it over a train of 3000 bunches, with ten
+bunches on transistors beside it. The record is ``doc/train.rst``.
+
+Limits
+------
+
+- The model is linear between its swing limits. The limits are static (DC sweeps), so slewing, the
+  preamplifier's recovery from overload and the charge left on the pad while FC is clipped are not modelled.
+  The integrator keeps integrating while FC is limited.
+- Test mode uses the physics ``rin``. Its delay is fitted on the 100 pF pad only.
+- The model draws no supply current and does not follow AVDD's noise or the pad's return beyond the 1:1
+  tracking of its levels. The channel's OUT baseline follows AVDD by about 0.8.
+- Wake-up is one time constant of the bias. The baseline steps, the precharge and the charge injection at
+  RESET's release are not modelled, and PRECHARGE has no port.
+- Noise and mismatch are not modelled. The baseline is the low-gain one at both gains.
+- The model peaks about 0.5 ns earlier than the transistors and about 0.33 % lower at every corner.

@@ -35,7 +35,8 @@ Every figure below is from `signoff run signoff/arbpulse.toml -j 6 --out build/s
 on the extracted core (Magic's capacitance, parallel fingers merged, `make extracted`) with the other blocks
 as schematics, worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and
 ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. core_stability is from
-`signoff run signoff/core.toml -j 2` of the same day. No figure comes from a model.
+`signoff run signoff/core.toml -j 2` of the same day. Apart from the model rows, which name their own runs,
+no figure comes from a model.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
@@ -60,7 +61,9 @@ ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. core_stabilit
 | shaper_stability | at least 45 deg | 87.3 deg (ff_hot) | loop |
 | buffer_stability | at least 45 deg | 67.6 deg (ff_hot) | loop |
 | bias_startup | at most 500 ns | 188 ns (ss_cold) | startup |
-| model_peak, sequencer and flow rows | | not built yet | |
+| model_peak | at most 2 % | 0.336 % (ff_hot), model against the channel at 1 pC, from `signoff sim` runs of the model bench (`doc/model.rst`) | model |
+| model_peaking (project) | 40 to 60 ns | 44.25 (ff_hot) to 51.75 ns (ss_cold), the fitted model's own peaking, same runs | model |
+| sequencer and flow rows | | not built yet | |
 | ready_settled, ready_settled_board (project) | 0 | 0 at every corner, pad and decoupling | wake |
 | pz_ratio_physics_corners, pz_ratio_test_corners (project) | 0.98 to 1.02 | 1.000004 at every corner | pulse |
 | pz_ratio_physics_mismatch (project) | sigma at most 0.040 | 0.0062 (30 samples at tt) | pulse |
@@ -123,12 +126,13 @@ must be avoided in physics mode.
 |---|---|
 | `ip/` | one subcircuit a file: `core`, `shaper`, `buffer`, `bias`, `levelshift`, and the channel top `arbpulse` |
 | `rtl/` | the wake sequencer |
+| `model/` | the channel's Verilog-A model, its fit to the blocks, the model bench and the pile-up train |
 | `layout/` | the core's Magic script, the resistor implants, the merge and naming of the extraction, the picture |
 | `benches/` | the ngspice benches: pulse, linearity, noise, wake, power, loop, startup, supply, passive, core_loop, and the fixture that they share |
 | `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the open items |
 | `crossings/` | the configuration of the crossings run |
 | `tests/` | measurement tests on behavioural stand-ins (`tests/cases`), planted faults (`tests/faults`) |
-| `doc/` | the layout, the crossings, the design review table and the design failures, and the picture of the core |
+| `doc/` | the layout, the crossings, the design review table and the design failures, the model and its pile-up record, and the picture of the core |
 
 ## Tools
 
@@ -152,6 +156,11 @@ the crossings (outside CI):
     make supply
     make crossings
 
+Fit the model at typical through signoff and run it over a bunch train, with ten bunches on transistors
+beside it (outside CI, `doc/train.rst`):
+
+    make train
+
 Run the tests, as CI does (build, measurement tests, `signoff run` on each configuration, open items); the
 build of the core and the measurement tests run side by side:
 
@@ -172,6 +181,7 @@ the crossings), which is close to its CPU time:
 | noise | 10 | 359 |
 | linearity | 3 | 233 |
 | startup | 3 | 81 |
+| model (from its own `signoff sim` runs, a corner each) | 3 | 144 |
 
 The whole run took 1832 s of wall time and 8495 s of user time, its faults 428 s of wall time (three
 planted faults side by side, each rebuilding the extraction). `signoff run signoff/core.toml -j 2` took 160 s
