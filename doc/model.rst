@@ -5,8 +5,8 @@ The model ``arbpulse_model`` (``model/arbpulse.va``) describes the channel as a 
 only continuous-time constructs (``ddt`` and smooth functions), so OpenVAF compiles it for ngspice. ``make``
 builds ``build/model/arbpulse.osdi``. Every parameter is taken from runs of the blocks alone at the corner of
 a sign-off run, by ``model/fit.tcl``, which writes the model card ``arbpulse_fit`` into the run folder as
-``model.lib``. A deck loads the OSDI file (``osdi`` in its spiceinit or control block), includes
-``model.lib`` and instantiates the channel as::
+``model.lib``. A deck loads the OSDI file (an ``osdi`` line in its spiceinit, or ``pre_osdi`` in its control
+block), includes ``model.lib`` and instantiates the channel as::
 
     nchannel in out avdd avss enable reset mode gain arbpulse_fit
 
@@ -46,15 +46,16 @@ so OUT sits at AVSS in sleep, and IN is held ``b * vin_drop`` below AVDD. The cl
 c = r + 1 - e shorts Cf and Rs while RESET is high or the channel sleeps.
 
 Preamplifier. The current into IN is i = (V(in) - V(avdd) + b * vin_drop)/rin, so the pad and ``rin`` form
-the pad-dependent part of the rise. The charge node q obeys
+the pad-dependent part of the rise. The charge node q obeys::
 
-    Cf dq/dt + q (1/Rf + c/r_reset_core) = -i
+    Cf dq/dt + q (1/Rf + c/r_reset_core) = -i max(1 - c, 0)
 
-with Cf and Rf blended by p between ``cf_physics``, ``rf_physics`` and ``cf_test``, ``rf_test``. FC follows q
-through one pole of ``tau_core_physics`` or ``tau_core_test``.
+with Cf and Rf blended by p between ``cf_physics``, ``rf_physics`` and ``cf_test``, ``rf_test``. While RESET
+is high or the channel sleeps, the pad's charge (its recharge at wake-up too) goes to the switches around Cf
+and not into the integrator. FC follows q through one pole of ``tau_core_physics`` or ``tau_core_test``.
 
 Swing. FC = AVDD - ``fc_drop`` + v(fc) is limited smoothly from below at AVSS + ``fc_min``, with
-L + w ln(1 + exp((x - L)/w)) and the width ``fc_soft``. DRV = AVDD - ``drv_drop`` + ``follower_gain`` times the
+L + w ln(1 + exp((x - L)/w)) with the width ``fc_soft``. DRV = AVDD - ``drv_drop`` + ``follower_gain`` times the
 limited FC signal is limited the same way at ``drv_min`` with ``drv_soft``. OUT is limited from above at
 AVDD - ``out_headroom`` with ``out_soft``.
 
@@ -124,7 +125,7 @@ the card. It prints no figures, and its logs stay in the run folder.
      - highest SOUT of the sweep and its width, carried through the buffer's gain
    * - ``out_drop``, ``buffer_gain``, ``rout``, ``tau_buffer``
      - buffer, SOUT at the shaper's baseline, 2 pF sampling capacitor
-     - operating point, DC gain, ±10 uA at OUT, and the 50 % delay of a 30 mV step
+     - operating point, DC gain, ±10 uA at OUT, and the first moment of the response to a 30 mV step
 
 The RC of the shaper charges a MOS capacitance whose midpoint moves on 1.4 us, so its capacitance grows
 towards low frequencies and its step response is not one exponential. Matched at 3 MHz, ``tau_rc`` came out
@@ -164,21 +165,21 @@ the model figures are from the model fitted in the same run.
      - 0.334
      - 48.75 ns
      - 48.25 ns
-     - 47 s
+     - 51 s
    * - ss_cold
      - 126.83 mV
      - 126.42 mV
-     - 0.325
+     - 0.327
      - 52.25 ns
      - 51.75 ns
-     - 50 s
+     - 47 s
    * - ff_hot
      - 129.54 mV
      - 129.10 mV
-     - 0.336
+     - 0.335
      - 44.75 ns
      - 44.25 ns
-     - 47 s
+     - 45 s
 
 The fit alone took 15 s and the channel's deck alone 18 s at tt, each run by hand on the same netlists; the
 model's deck takes about 1 s.
@@ -241,8 +242,8 @@ From the same runs (``model.lib`` in each run folder):
      - 30.8, 2.31
    * - ``tau_buffer`` (ns), ``rout`` (Ohm)
      - 0.67, 5.8
-     - 0.78, 6.2
-     - 0.58, 5.4
+     - 0.82, 6.2
+     - 0.55, 5.4
    * - ``fc_min``, ``drv_min`` (V)
      - 0.088, 0.000
      - 0.072, 0.000
@@ -265,8 +266,17 @@ runs every row of the configuration.
 Pile-up
 -------
 
-``make train`` fits the model at tt through signoff and runs it over a train of 3000 bunches, with ten
-bunches on transistors beside it. The record is ``doc/train.rst``.
+``make train`` fits the model at tt through signoff (``signoff sim signoff/arbpulse.toml model --corner tt``)
+and runs it over a train of 3000 bunches 330 ns apart, about 1 ms, so that the pile-up reaches its steady
+state many times over. The charges are uniform between 0 and 6 pC, drawn with a fixed seed, in physics mode
+at low gain on the pulse bench's pad. The first ten bunches also run on transistors (the whole channel at
+tt). The record, with every bunch, is ``doc/train.rst``.
+
+In the run of 2026-12-21, every peak of the model lay within 0.056 % of the superposition of its own
+single-bunch response (rms 0.006 %), and the baseline walked by up to 15.9 mV before a bunch (rms 9.0 mV).
+The ten bunches on transistors agreed with the model within 0.79 % in peak and 1.3 mV in baseline walk. The
+run took 54 s on transistors and 453 s for the model (wall time, one thread), most of it the measure of
+3000 windows in ngspice.
 
 Limits
 ------
@@ -280,4 +290,4 @@ Limits
 - Wake-up is one time constant of the bias. The baseline steps, the precharge and the charge injection at
   RESET's release are not modelled, and PRECHARGE has no port.
 - Noise and mismatch are not modelled. The baseline is the low-gain one at both gains.
-- The model peaks about 0.5 ns earlier than the transistors and about 0.33 % lower at every corner.
+- The model peaks 0.5 ns earlier than the transistors and 0.33 % lower at every corner.

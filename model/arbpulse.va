@@ -90,7 +90,8 @@ module arbpulse_model(in, out, avdd, avss, enable, reset, mode, gain);
         cf = physics*cf_physics + (1 - physics)*cf_test;
         rf = physics*rf_physics + (1 - physics)*rf_test;
         tau_core = physics*tau_core_physics + (1 - physics)*tau_core_test;
-        I(charge) <+ ddt(cf*V(charge)) + V(charge)*(1/rf + cleared/r_reset_core) + iin;
+        // while RESET is high or the channel sleeps, the switches around Cf take the pad's charge
+        I(charge) <+ ddt(cf*V(charge)) + V(charge)*(1/rf + cleared/r_reset_core) + iin*max(1 - cleared, 0);
         I(fc) <+ gs*(V(fc) - V(charge)) + ddt(gs*tau_core*V(fc));
 
         // swing of FC and DRV

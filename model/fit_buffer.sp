@@ -56,13 +56,13 @@ let out_soft = $buffer_gain*v(sout_soft)
 set out_headroom = $&out_headroom
 set out_soft = $&out_soft
 
-* step of 30 mV at SOUT: the delay as one pole
+* step of 30 mV at SOUT: the delay as one pole, from the first moment of the response (the area that it
+* lacks against the step, over the step)
 tran 0.05n 100n 0 0.2n
 meas tran out_base avg v(out) from=5n to=20n
 meas tran out_final find v(out) at=95n
-let out_half = (out_base + out_final)/2
-meas tran half_at when v(out)=out_half rise=1
-let tau_buffer = half_at - 20.5n
+meas tran out_area integ v(out) from=20n to=95n
+let tau_buffer = ((out_final - out_base)*74.5n - (out_area - out_base*75n))/(out_final - out_base)
 
 * the fitted values, for the log
 echo "out_drop = $out_drop"

@@ -1,8 +1,12 @@
 * the model over the whole train, physics mode, low gain, 100 pF pad, against the superposition of its own
 * single-bunch response and against the first ten bunches on transistors (channel.raw)
-* The deck is included after the corner's header, the standard cells and the fitted model card, with
-* stimulus.spice in its folder. Bunch n (from 0) starts at 100 ns + n times 330 ns, and every record is taken
+* The deck is included after the corner's header and the fitted model card, with stimulus.spice in its
+* folder. The fixture's logic buffers are ideal here, so that the 1 ms run does not spend its time on their
+* transistors; the model draws no current from them. Bunch n (from 0) starts at 100 ns + n times 330 ns, and every record is taken
 * on a grid of 0.5 ns, 660 points a bunch.
+.subckt sg13g2_buf_1 X A VDD VSS
+eideal X VSS A VSS 1
+.ends sg13g2_buf_1
 .include $ROOT/benches/fixture.spice
 
 .param cdet=100p
@@ -53,7 +57,11 @@ let error_mv = vector(bunches)
 let error_pct = vector(bunches)
 let walk_mv = vector(bunches)
 let charge_pc = vector(bunches)
-let bunch = vector(bunches)
+let n = 0
+while n < bunches
+  let charge_pc[n] = v(charge)[200 + n*bunch_points + 10]
+  let n = n + 1
+end
 let n = 0
 while n < bunches
   let start = 200 + n*bunch_points
@@ -62,11 +70,9 @@ while n < bunches
   let m = 0
   while m < memory and m <= n
     let first = m*bunch_points
-    let sum = sum + v(charge)[start - first + 10]*single[first, first + bunch_points - 1]
+    let sum = sum + charge_pc[n - m]*single[first, first + bunch_points - 1]
     let m = m + 1
   end
-  let bunch[n] = n
-  let charge_pc[n] = v(charge)[start + 10]
   let peak_mv[n] = vecmax(window)*1e3
   let superposed_mv[n] = vecmax(sum)*1e3
   let error_mv[n] = peak_mv[n] - superposed_mv[n]
@@ -80,7 +86,7 @@ let rms_error_pct = sqrt(mean(error_pct*error_pct))
 let worst_walk_mv = vecmax(abs(walk_mv))
 let rms_walk_mv = sqrt(mean(walk_mv*walk_mv))
 print worst_error_pct rms_error_pct worst_walk_mv rms_walk_mv memory_tail_pct > summary.txt
-print bunch charge_pc peak_mv superposed_mv error_pct walk_mv > bunches.txt
+print charge_pc peak_mv superposed_mv error_pct walk_mv > bunches.txt
 set train_plot = $curplot
 setplot const
 let model_peak = {$train_plot}.peak_mv[0,9]
@@ -91,7 +97,6 @@ load channel.raw
 linearize v(out) v(charge)
 let bunch_points = 660
 let quiet = mean(v(out)[160,199])
-let bunch = vector(10)
 let charge_pc = vector(10)
 let channel_peak_mv = vector(10)
 let channel_walk_mv = vector(10)
@@ -100,7 +105,6 @@ let model_walk_mv = model_walk
 let n = 0
 while n < 10
   let start = 200 + n*bunch_points
-  let bunch[n] = n
   let charge_pc[n] = v(charge)[start + 10]
   let channel_peak_mv[n] = vecmax(v(out)[start, start + bunch_points - 1] - quiet)*1e3
   let channel_walk_mv[n] = mean(v(out)[start - 10, start - 1] - quiet)*1e3
@@ -114,5 +118,5 @@ if worst_difference_pct > 2
 else
   echo "met: every bunch of the ten lies within the 2 % of model_peak of the transistors" >> summary.txt
 end
-print bunch charge_pc model_peak_mv channel_peak_mv difference_pct model_walk_mv channel_walk_mv > transistors.txt
+print charge_pc model_peak_mv channel_peak_mv difference_pct model_walk_mv channel_walk_mv > transistors.txt
 .endc

@@ -61,7 +61,7 @@ no figure comes from a model.
 | shaper_stability | at least 45 deg | 87.3 deg (ff_hot) | loop |
 | buffer_stability | at least 45 deg | 67.6 deg (ff_hot) | loop |
 | bias_startup | at most 500 ns | 188 ns (ss_cold) | startup |
-| model_peak | at most 2 % | 0.336 % (ff_hot), model against the channel at 1 pC, from `signoff sim` runs of the model bench (`doc/model.rst`) | model |
+| model_peak | at most 2 % | 0.335 % (ff_hot), model against the channel at 1 pC, from `signoff sim` runs of the model bench (`doc/model.rst`) | model |
 | model_peaking (project) | 40 to 60 ns | 44.25 (ff_hot) to 51.75 ns (ss_cold), the fitted model's own peaking, same runs | model |
 | sequencer and flow rows | | not built yet | |
 | ready_settled, ready_settled_board (project) | 0 | 0 at every corner, pad and decoupling | wake |
@@ -76,6 +76,10 @@ The spread (sigma) of the ratio of Rf·Cf to Rpz·Cpz over the 30 mismatch sampl
 physics mode and 0.48 % in test mode, from each sample's own device values. Over the same samples the
 residual moves by 0.16 % of the peak for each 1 % of ratio error (a straight-line fit, correlation 0.99 in
 physics and 0.97 in test mode), so the ratio's mismatch adds about 0.1 % of residual at one sigma.
+
+The Verilog-A model, its fit to the blocks and its figures at each corner are described in `doc/model.rst`.
+Its pile-up over a train of 3000 bunches, with the first ten on transistors beside it, is recorded in
+`doc/train.rst` (`make train`, outside CI).
 
 The peaking time at each pad and corner, and the active delay that it holds, are tabled in
 `doc/failures.rst`. The crossings of the specification's ranges are run outside CI (`make crossings`) and
@@ -181,7 +185,7 @@ the crossings), which is close to its CPU time:
 | noise | 10 | 359 |
 | linearity | 3 | 233 |
 | startup | 3 | 81 |
-| model (from its own `signoff sim` runs, a corner each) | 3 | 144 |
+| model (from its own `signoff sim` runs, a corner each) | 3 | 143 |
 
 The whole run took 1832 s of wall time and 8495 s of user time, its faults 428 s of wall time (three
 planted faults side by side, each rebuilding the extraction). `signoff run signoff/core.toml -j 2` took 160 s
