@@ -38,7 +38,8 @@ Every figure below is from `signoff run signoff/arbpulse.toml -j 6 --out build/s
 on the extracted core (Magic's capacitance, parallel fingers merged, `make extracted`) with the other blocks
 as schematics, worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and
 ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. core_stability is from
-`signoff run signoff/core.toml -j 2` of the same day. No figure but the sequencer bench's comes from a model.
+`signoff run signoff/core.toml -j 2` of the same day. Apart from the model and sequencer rows, which name
+their own runs, no figure comes from a model.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
@@ -63,7 +64,8 @@ ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. core_stabilit
 | shaper_stability | at least 45 deg | 87.3 deg (ff_hot) | loop |
 | buffer_stability | at least 45 deg | 67.6 deg (ff_hot) | loop |
 | bias_startup | at most 500 ns | 188 ns (ss_cold) | startup |
-| model_peak | | not built yet | |
+| model_peak | at most 2 % | 0.335 % (ff_hot), model against the channel at 1 pC, from `signoff sim` runs of the model bench (`doc/model.rst`) | model |
+| model_peaking (project) | 40 to 60 ns | 44.25 (ff_hot) to 51.75 ns (ss_cold), the fitted model's own peaking, same runs | model |
 | sequencer_bench | 0 | 0 failed checks of 29, around the model fitted at tt | sequencer |
 | sequencer_reset | 0 | 0 unknown outputs | sequencer |
 | flow_violations | 0 | 0 (routing DRC, antennas, slew, capacitance, fanout) | flow |
@@ -85,6 +87,10 @@ The spread (sigma) of the ratio of Rf·Cf to Rpz·Cpz over the 30 mismatch sampl
 physics mode and 0.48 % in test mode, from each sample's own device values. Over the same samples the
 residual moves by 0.16 % of the peak for each 1 % of ratio error (a straight-line fit, correlation 0.99 in
 physics and 0.97 in test mode), so the ratio's mismatch adds about 0.1 % of residual at one sigma.
+
+The Verilog-A model, its fit to the blocks and its figures at each corner are described in `doc/model.rst`.
+Its pile-up over a train of 3000 bunches, with the first ten on transistors beside it, is recorded in
+`doc/train.rst` (`make train`, outside CI).
 
 The peaking time at each pad and corner, and the active delay that it holds, are tabled in
 `doc/failures.rst`. The crossings of the specification's ranges are run outside CI (`make crossings`) and
@@ -135,13 +141,14 @@ must be avoided in physics mode.
 |---|---|
 | `ip/` | one subcircuit a file: `core`, `shaper`, `buffer`, `bias`, `levelshift`, and the channel top `arbpulse` |
 | `rtl/` | the wake sequencer |
+| `model/` | the channel's Verilog-A model, its fit to the blocks, the model bench and the pile-up train |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints, one-corner timing and the antenna check |
 | `layout/` | the core's Magic script, the resistor implants, the merge and naming of the extraction, the picture |
 | `benches/` | the ngspice benches: pulse, linearity, noise, wake, power, loop, startup, supply, passive, core_loop, the datasheet's block_power, shapes, transfer, enc_pad and wake_trace, and the fixture that they share; the sequencer's command bench, reset test and deck around the channel model |
 | `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the open items |
 | `crossings/` | the configuration of the crossings run |
 | `tests/` | measurement tests on behavioural stand-ins (`tests/cases`), planted faults (`tests/faults`), tests of the sequencer's reset test and the flow's readers (`tests/logic.tcl`) |
-| `doc/` | the datasheet, the sequencer, the layout, the crossings, the design review table and the design failures, and the plots and picture of the core that `make plots` draws |
+| `doc/` | the datasheet, the model and its pile-up record, the sequencer, the layout, the crossings, the design review table and the design failures, and the plots and picture of the core that `make plots` draws |
 | `plots/` | the gnuplot scripts of the datasheet's plots |
 
 ## Tools
@@ -171,6 +178,11 @@ power of each block at typical, or the crossings (outside CI):
     make block_power
     make crossings
 
+Fit the model at typical through signoff and run it over a bunch train, with ten bunches on transistors
+beside it (outside CI, `doc/train.rst`):
+
+    make train
+
 Take the sequencer through the flow and print its violations and slacks (the run stays in `build/flow`):
 
     make flow
@@ -195,6 +207,7 @@ the crossings), which is close to its CPU time:
 | noise | 10 | 359 |
 | linearity | 3 | 233 |
 | startup | 3 | 81 |
+| model (from its own `signoff sim` runs, a corner each) | 3 | 143 |
 
 The whole run took 1832 s of wall time and 8495 s of user time, its faults 428 s of wall time (three
 planted faults side by side, each rebuilding the extraction). `signoff run signoff/core.toml -j 2` took 160 s
