@@ -320,6 +320,10 @@ Flow of the wake sequencer
 - OpenSTA's slew, capacitance and fanout violation counts crashed the timing script with a segmentation
   fault when they were called first in a session. ``flow/timing.tcl`` runs the three limit checks before
   it counts.
+- In the first sign-off run under CI's ``make -j2`` the flow stopped at the floorplan, which found no
+  constraints from synthesis. The flow's make had inherited the outer job server and started both steps at
+  once. ``flow/run.tcl`` now clears the make variables and runs the flow serially (1 min 49 s under
+  ``make -j2``, the same slacks as before).
 
 Kit checks
 ----------

@@ -24,8 +24,13 @@ file delete -force $work
 file mkdir $work
 
 # the stock flow on two threads, writing only under the run folder
+# The flow's own make must run serially: under CI's make -j2 the inherited job server let it start the
+# floorplan before synthesis had written its constraints.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+    unset -nocomplain env($name)
+}
 set env(PROJECT_ROOT) $root
-set make [list make -C $work -f [file join $::env(FLOW_HOME) Makefile] \
+set make [list make -j1 -C $work -f [file join $::env(FLOW_HOME) Makefile] \
               DESIGN_CONFIG=[file join $root flow config.mk] FLOW_HOME=$::env(FLOW_HOME) \
               WORK_HOME=$work NUM_CORES=2]
 if {[catch {exec {*}$make >& [file join $run flow.log]}]} {
