@@ -104,6 +104,7 @@ test: all
 	! tclsh tests/devices.tcl tests/cases/devices_ideal.spice > /dev/null
 	tclsh tests/run.tcl
 	tclsh tests/logic.tcl
+	tclsh tests/train.tcl
 
 # the channel's main pulse bench at typical
 pulse: all

@@ -270,13 +270,21 @@ Pile-up
 and runs it over a train of 3000 bunches 330 ns apart, about 1 ms, so that the pile-up reaches its steady
 state many times over. The charges are uniform between 0 and 6 pC, drawn with a fixed seed, in physics mode
 at low gain on the pulse bench's pad. The first ten bunches also run on transistors (the whole channel at
-tt). The record, with every bunch, is ``doc/train.rst``.
+tt, with the extracted core). The record ``doc/train.rst`` holds the figures of the train, the ten bunches
+on transistors against the model, and the ten bunches with the largest error and with the largest walk.
+Every bunch is listed in ``build/train/bunches.txt``, which is not committed.
+
+The measure ``model/train.ngs`` is sourced by the model's deck. The cases ``tests/cases/train_*.sp`` run the
+same script on triangles of known height and tail, where the errors, walks and memory tail are known, and
+on runs that are missing or too short, which must fail. The record's tables are read by
+``model/tables.tcl``, which ``tests/train.tcl`` tests.
 
 In the run of 2026-12-21, every peak of the model lay within 0.056 % of the superposition of its own
 single-bunch response (rms 0.006 %), and the baseline walked by up to 15.9 mV before a bunch (rms 9.0 mV).
-The ten bunches on transistors agreed with the model within 0.79 % in peak and 1.3 mV in baseline walk. The
-run took 54 s on transistors and 453 s for the model (wall time, one thread), most of it the measure of
-3000 windows in ngspice.
+The largest errors are those of the smallest charges, whose peak is mostly the tail of the bunches before.
+The ten bunches on transistors agreed with the model within 0.81 % in peak and 1.2 mV in baseline walk.
+The run took 42 s on transistors and 163 s for the model (wall time, one thread), beside other jobs on the
+shared machine.
 
 Limits
 ------

@@ -147,7 +147,7 @@ must be avoided in physics mode.
 | `benches/` | the ngspice benches: pulse, linearity, noise, wake, power, loop, startup, supply, passive, core_loop, the datasheet's block_power, shapes, transfer, enc_pad and wake_trace, and the fixture that they share; the sequencer's command bench, reset test and deck around the channel model |
 | `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the open items |
 | `crossings/` | the configuration of the crossings run |
-| `tests/` | measurement tests on behavioural stand-ins (`tests/cases`), planted faults (`tests/faults`), tests of the sequencer's reset test and the flow's readers (`tests/logic.tcl`) |
+| `tests/` | measurement tests on behavioural stand-ins (`tests/cases`), planted faults (`tests/faults`), tests of the sequencer's reset test and the flow's readers (`tests/logic.tcl`), of the pile-up record's table reader (`tests/train.tcl`) |
 | `doc/` | the datasheet, the model and its pile-up record, the sequencer, the layout, the crossings, the design review table and the design failures, and the plots and picture of the core that `make plots` draws |
 | `plots/` | the gnuplot scripts of the datasheet's plots |
 
