@@ -119,7 +119,7 @@ proc mos_cell {type w l nf} {
 
 # devices: name type w l fingers drain gate source (drain on the even columns)
 set mosfets {
-    xsink       nmos 16  0.9  72 fold      nsink     sinksrc
+    xsink       nmos 22  1.2  72 fold      nsink     sinksrc
     xcasc       nmos 10  0.45 10 fc        ncasc     fold
     xfol        nmos 10  0.45 10 AVDD      fc        drv
     xfolsink    nmos 10  2    40 drv       IBIAS     AVSS
@@ -127,21 +127,21 @@ set mosfets {
     xrefp       nmos 10  2    2  pbias     IBIAS     AVSS
     xrefc       nmos 10  2    1  pcascref  IBIAS     AVSS
     xrefi       nmos 10  2    1  pcin      IBIAS     AVSS
-    xsinkref    nmos 16  0.9  2  nsinkref  nsinkref  sinkrefsrc
+    xsinkref    nmos 22  1.2  2  nsinkref  nsinkref  sinkrefsrc
     xncasc      nmos 4   1    1  ncasc     ncasc     ncascsrc
     xbysink     nmos 1   0.45 1  nsinkref  RST       nsink
     xoffref     nmos 2   0.45 1  IBIAS     EN_B      AVSS
     xoffsink    nmos 2   0.45 1  nsinkref  EN_B      AVSS
     xoffncasc   nmos 2   0.45 1  ncasc     EN_B      AVSS
     xlcasc      pmos 10  0.45 20 fc        pcasc     load
-    xload       pmos 10  2    80 load      pgate     AVDD
+    xload       pmos 10  1    40 load      pgate     AVDD
     xcfswitch   pmos 10  0.45 20 cfgroup   MODE_B    FB
     xrfswitch   pmos 10  0.45 10 rftap     MODE_B    FB
     xcaddswitch pmos 10  0.45 20 IN        MODE_B    cadd
     xpre        pmos 10  0.45 2  fc        PRE_B     FB
-    xpdiode     pmos 10  2    16 pbias     pbias     AVDD
-    xpsink      pmos 10  2    32 nsinkref  pbias     AVDD
-    xpcasc      pmos 10  2    16 ncasc     pgate     AVDD
+    xpdiode     pmos 10  1    8  pbias     pbias     AVDD
+    xpsink      pmos 10  1    16 nsinkref  pbias     AVDD
+    xpcasc      pmos 10  1    8  ncasc     pgate     AVDD
     xpcin       pmos 6   1    1  pcin      pcin      AVDD
     xpcascref   pmos 8   1    1  pcascref  pcascref  AVDD
     xcfidle     pmos 1   0.45 1  cfgroup   MODE      fc
