@@ -53,75 +53,34 @@ why. FC's resistance was about 131 kOhm, the parallel of about 390 kOhm above it
 intrinsic gain of 23 at 0.31 V across it) and about 200 kOhm below it, where the 0.45 um sink gave only
 0.62 kOhm at 5.1 mA and 5.4 kOhm with its degeneration.
 
-These changes were run with the loop bench at ss_cold and ff_hot, on the schematic unless noted:
+These changes were run with the loop bench at ss_cold and ff_hot, on the schematic unless noted, and the
+promising ones with the pulse and wake benches on the extracted core:
 
-================================================== ============== ==========================================================
-Change                                             Gain at ff_hot Cost
-================================================== ============== ==========================================================
-fold cascode at 0.8 um                             79.1 dB        test-mode margin at ss_cold on 20 pF from 75 to 63 degrees
-and the sink and its reference at 16 by 0.9 um     79.8 dB        one operating point lost at ss_cold on 20 pF
-and the load cascode at 280 by 0.65 um             80.6 dB        peaking_test 59.25 ns at ss_cold on 120 pF, extracted
-fold cascode 0.8 um, sink 0.9 um, load mirror 2 um 81.3 dB        peaking_test 58.75 ns, extracted
-sink at 0.9 um and load mirror at 2 um only        81.2 dB        none found
-================================================== ============== ==========================================================
+================================================== ================================= ==========================================================
+Change                                             Gain at ff_hot                    Cost
+================================================== ================================= ==========================================================
+fold cascode at 0.8 um                             79.1 dB                           test-mode margin at ss_cold on 20 pF from 75 to 63 degrees
+and the sink and its reference at 16 by 0.9 um     79.8 dB                           one operating point lost at ss_cold on 20 pF
+and the load cascode at 280 by 0.65 um             80.6 dB                           peaking_test 59.25 ns at ss_cold on 120 pF, extracted
+fold cascode 0.8 um, sink 0.9 um, load mirror 2 um 81.3 dB                           peaking_test 58.75 ns, extracted
+sink at 0.9 um and load mirror at 2 um             81.2 dB                           wake_test 15.6 us at ss_cold on 120 pF, extracted
+load mirror at 2 um alone                          78.5 dB, extracted                wake_test 11.2 us at ss_cold on 120 pF, extracted
+sink at 0.9 um alone                               79.8 dB, extracted                none
+sink at 1.35 um                                    81.5 dB, extracted                operating point lost at ss_cold
+sink at 1.0, 1.1 and 1.2 um                        80.4, 80.8 and 81.2 dB, extracted none found
+================================================== ================================= ==========================================================
 
-The last is the design. Every unit of the load's mirror (load, diode, and the sources of the sink reference
-and the cascode bias) went to 2 um at twice the width, so the ratios hold. On the drawn and extracted core
-(signoff sim of the loop, pulse and noise benches at the three corners, 2026-12-21) the gain is 81.2 to
-82.8 dB, and the other figures moved little: peaking_test 57.75 ns as before, residual_test 3.43 % against
-3.39 %, enc_test 0.527 fC against 0.524 fC, and preamp_stability_test 73.1 degrees against 75.4. The core
-grew from 0.30 to 0.33 mm2.
+Lengthening the load's mirror (load, diode, and the sources of the sink reference and the cascode bias, all
+at 2 um and twice the width) passed every row on the schematic, but on the extracted core the test-mode
+baseline at ss_cold on 120 pF crept into its 2 mV window 13 us after READY, with either decoupling. A
+likely path, not confirmed, is the filtered load gate, which then carries about twice the capacitance
+behind its 1 MOhm filter, so that a small error left when RESET opens decays with that filter. Why the
+extraction shows it and the schematic does not was not found, so the mirror stays at 1 um.
 
-Peaking time out of its window at ss_cold
------------------------------------------
-
-With the plan's passive nominal of 44.5 ns the channel peaked at 61 to 66 ns at ss_cold. The active delay
-was 6.5 ns in physics mode and 10 ns in test mode at typical, so no single passive nominal fitted both
-modes between ss_cold and ff_hot. The physics-mode compensation capacitor on FC was raised from 3 pF to
-12 pF, which slows the physics rise until it matches the test-mode rise, and the shaper's Ri, Rs and Cs
-were scaled to a passive nominal of 39.1 ns at the same gain. Both modes now peak between 40.75 and
-59.25 ns over the three corners (pulse bench, schematic).
-
-Operating point lost at ss_cold
--------------------------------
-
-At ss_cold the channel's operating point failed with a singular matrix in the shaper's resistor string,
-and ngspice fell back to a transient operating point that left the channel unsettled (a 1 pC pulse read
--2.9 mV). The kit's r3_cmc resistors have a thermal node that floats while self-heating is off. The
-sign-off configuration now sets ``rshunt=1e12`` (3 pA a node) for every simulation. Even so, a direct
-operating point of the awake channel did not converge in every deck at every corner, so the pulse,
-linearity and loop benches reach it in DC steps along the wake sequence (asleep, ENABLE, PRECHARGE open,
-RESET open), each step starting from the last solution, and change mode and gain by ``alter`` from there.
-The noise bench, whose steps did not converge at ss_cold, finds its awake point by gmin stepping from the
-start (``noopiter``). Every operating point of the benches now converges at every corner.
-
-Preamplifier gain below the plan
---------------------------------
-
-The plan asks for an open-loop gain of 80 dB in test mode at every corner. The loop bench gave 74.7 to
-76.2 dB on the first channel, 73.9 to 75.9 dB once the cascodes on FC were made smaller for the peaking
-time, and 77.5 dB at ff_hot on the drawn core of the peaking design. The operating point at ff_hot showed
-why. FC's resistance was about 131 kOhm, the parallel of about 390 kOhm above it (the load cascode, with an
-intrinsic gain of 23 at 0.31 V across it) and about 200 kOhm below it, where the 0.45 um sink gave only
-0.62 kOhm at 5.1 mA and 5.4 kOhm with its degeneration.
-
-These changes were run with the loop bench at ss_cold and ff_hot, on the schematic unless noted:
-
-================================================== ============== ==========================================================
-Change                                             Gain at ff_hot Cost
-================================================== ============== ==========================================================
-fold cascode at 0.8 um                             79.1 dB        test-mode margin at ss_cold on 20 pF from 75 to 63 degrees
-and the sink and its reference at 16 by 0.9 um     79.8 dB        one operating point lost at ss_cold on 20 pF
-and the load cascode at 280 by 0.65 um             80.6 dB        peaking_test 59.25 ns at ss_cold on 120 pF, extracted
-fold cascode 0.8 um, sink 0.9 um, load mirror 2 um 81.3 dB        peaking_test 58.75 ns, extracted
-sink at 0.9 um and load mirror at 2 um only        81.2 dB        none found
-================================================== ============== ==========================================================
-
-The last is the design. Every unit of the load's mirror (load, diode, sink reference and cascode bias
-sources) went to 2 um at twice the width, so the ratios hold. On the drawn and extracted core the gain is
-81.2 to 82.8 dB over the corners, and peaking, residual, ENC and the margins moved by less than 0.1 of their
-room (peaking_test 57.75 ns, residual_test 3.43 %, enc_test 0.527 fC, preamp_stability_test 73.1 degrees);
-the core grew from 0.30 to 0.33 mm2.
+The design has the sink and its reference at 22 by 1.2 um, so the sink keeps its ratio and its current
+density, and nothing else of the core changes. The longer sink, at 1.35 um, lost its operating point at
+ss_cold. The extracted core gives 81.2 dB at ff_hot and 81.1 dB at the crossing slow_mos_fast_rc on 20 pF,
+and the sign-off figures of the channel with it are in the README.
 
 Peaking time out of its window on 20 and 120 pF pads
 ----------------------------------------------------
