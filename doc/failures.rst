@@ -253,6 +253,11 @@ of 2026-12-21 the three faults were caught: ``cf_switch_swapped`` by main_gain_t
 ``cpz_units_small`` by residual_test (8.7 to 11.7 %) and ``rpz_rhigh`` by pz_ratio_test_corners (0.785 at
 ss_cold and 1.389 at ff_hot).
 
+Each fault runs its row on one core. With five faults the faulted residual_test, nine pulse runs in a row,
+took 784 s and set the CI time past 30 minutes, so ``cpz_units_small`` is now aimed at
+pz_ratio_physics_corners, three runs. The slip still fails residual_test (8.7 to 11.8 % in that run, on the
+core with the 1.2 um sink).
+
 Measurement faults in the benches
 ---------------------------------
 
