@@ -131,20 +131,21 @@ keeps their time constant and doubles the shaper's gain.
      - 500 kOhm
      - 300 fC
      - 150 fC
-     - 2.494 mV/fC
-     - 5.000 mV/fC
+     - 2.488 mV/fC
+     - 4.988 mV/fC
 
-The gains are from the shapes bench at tt on a 100 pF pad (section Curves), at 1 pC in physics mode and
-100 fC in test mode. A muon of 4 fC gives about 10 mV at OUT in test mode at low gain. At typical on 100 pF
-the channel peaks 48.75 ns (physics, low gain), 49.25 ns (physics, high gain), 51.75 ns (test, low gain) and
-52.75 ns (test, high gain) after the centre of the charge.
+The gains are from the shapes bench (``make plots``) of 2026-12-21 at tt on a 100 pF pad, on the extracted
+core of commit b379604, at 1 pC in physics mode and 100 fC in test mode. A muon of 4 fC gives about 10 mV at
+OUT in test mode at low gain. At typical on 100 pF the channel peaks 48.75 ns (physics, low gain), 49.75 ns
+(physics, high gain), 52.25 ns (test, low gain) and 52.75 ns (test, high gain) after the centre of the
+charge, in the pulse bench of the sign-off run (section Specification and results).
 
 Sleep and wake
 --------------
 
 In sleep ENABLE is low and the bias is off, and PRECHARGE and RESET are closed. Clamps hold FC, and through the
 switches IN, at AVDD, so the input transistor is off and the pad's leakage flows to AVDD. The sleep current
-from all supplies is 0.116 uA at worst.
+from all supplies is 0.115 uA at worst.
 
 A wake request on WAKE starts the sequence below, counted in clocks of 40 MHz after the request.
 
@@ -166,13 +167,15 @@ before READY (section Curves, wake-up).
 Specification and results
 -------------------------
 
-Every figure below is from ``signoff run signoff/arbpulse.toml -j 6 --out build/signoff/final`` of
-2026-12-21, on the extracted core (Magic's capacitance with parallel fingers merged) with the shaper,
-buffer, bias and level shifters as schematics. "Extracted" in the source column means that netlist. Each
-figure is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot
-(3.6 V, 85 C, passives bcs) and over the pads, temperatures, decouplings and mismatch samples of its row.
-The column "Where" gives the corner and conditions of the worst figure. Stretch rows gate nothing. Rows marked "not yet run"
-belong to parts that are still being built, and their figures will come from the final sign-off run.
+Every figure below is from ``make -j2 check`` of 2026-12-21 on commit b379604, which ran
+``signoff run signoff/arbpulse.toml`` and ``signoff run signoff/core.toml`` side by side. The channel's
+benches ran the extracted core (Magic's capacitance with parallel fingers merged) with the shaper, buffer,
+bias and level shifters as schematics. "Extracted" in the source column means that netlist. "Model" means
+the Verilog-A model fitted to the same blocks at each corner. model_peak compares it with the channel on the
+extracted core, and model_peaking is the model's own figure. Each figure is the worst over the corners tt
+(3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs) and over the
+pads, temperatures, decouplings and mismatch samples of its row. The column "Where" gives the corner and
+conditions of the worst figure. Stretch rows gate nothing.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -195,12 +198,12 @@ belong to parts that are still being built, and their figures will come from the
      - extracted
    * - enc_test
      - at most 0.6 fC
-     - 0.523 fC
+     - 0.529 fC
      - ss_cold at 85 C, low gain
      - extracted
    * - enc_test_stretch (stretch)
      - at most 0.4 fC
-     - 0.458 fC, missed
+     - 0.463 fC, missed
      - tt, low gain
      - extracted
    * - peaking_physics
@@ -210,32 +213,32 @@ belong to parts that are still being built, and their figures will come from the
      - extracted
    * - peaking_test
      - 40 to 60 ns
-     - 57.75 ns (43.25 ns at ff_hot, 20 pF)
+     - 58.25 ns (43.25 ns at ff_hot, 20 pF)
      - ss_cold, 120 pF, high gain
      - extracted
    * - nonlinearity_physics
      - at most 1 %
-     - 0.157 %
+     - 0.158 %
      - ff_hot
      - extracted
    * - residual_physics
      - at most 8 %
-     - 2.87 %
+     - 2.88 %
      - ss_cold, 120 pF
      - extracted
    * - residual_test
      - at most 8 %
-     - 3.39 %
+     - 3.48 %
      - ss_cold, 120 pF
      - extracted
    * - residual_physics_mismatch
      - at most 8 %
-     - 1.78 %
+     - 1.84 %
      - tt, worst of 30 samples
      - extracted
    * - residual_test_mismatch
      - at most 8 %
-     - 2.10 %
+     - 2.25 %
      - tt, worst of 30 samples
      - extracted
    * - wake_physics
@@ -255,27 +258,27 @@ belong to parts that are still being built, and their figures will come from the
      - extracted
    * - active_power
      - at most 32 mW
-     - 23.15 mW
+     - 23.27 mW
      - tt
      - extracted
    * - sleep_current
      - at most 10 uA
-     - 0.116 uA
+     - 0.115 uA
      - ss_cold
      - extracted
    * - preamp_stability_test
      - at least 45 deg
-     - 75.4 deg
+     - 71.5 deg
      - ss_cold, 20 pF
      - extracted
    * - preamp_stability_physics
      - at least 45 deg
-     - 88.9 deg
+     - 87.3 deg
      - tt, 120 pF
      - extracted
    * - shaper_stability
      - at least 45 deg
-     - 87.3 deg
+     - 87.2 deg
      - ff_hot
      - extracted
    * - buffer_stability
@@ -290,37 +293,37 @@ belong to parts that are still being built, and their figures will come from the
      - extracted
    * - model_peak
      - at most 2 %
-     - not yet run
-     -
-     - model
+     - 0.352 %
+     - ss_cold, 1 pC, physics mode
+     - model against extracted
    * - sequencer_bench
      - 0 failures
-     - not yet run
-     -
+     - 0 of 29 checks
+     - model fitted at tt
      - RTL in Icarus
    * - sequencer_reset
      - 0 unknown outputs
-     - not yet run
-     -
+     - 0
+     - no process corner
      - RTL in Icarus
    * - flow_violations
      - 0
-     - not yet run
-     -
+     - 0
+     - slow and fast
      - OpenROAD flow
    * - flow_setup_slow, flow_hold_slow
      - at least 0 ns
-     - not yet run
-     -
+     - 13.487 ns setup, 0.216 ns hold
+     - slow (1.08 V, 125 C)
      - OpenROAD flow
    * - flow_setup_fast, flow_hold_fast
      - at least 0 ns
-     - not yet run
-     -
+     - 14.317 ns setup, 0.152 ns hold
+     - fast (1.32 V, -40 C)
      - OpenROAD flow
 
 The project's own configuration adds the rows below, from the same run. core_stability is the one row of the
-drawn core's configuration, from ``signoff run signoff/core.toml -j 2`` of the same day.
+drawn core's configuration, from ``signoff run signoff/core.toml`` in the same ``make -j2 check``.
 
 .. list-table:: Rows of the project's configuration
    :header-rows: 1
@@ -358,12 +361,12 @@ drawn core's configuration, from ``signoff run signoff/core.toml -j 2`` of the s
      - extracted
    * - pz_ratio_physics_mismatch
      - sigma at most 0.040
-     - 0.0062
+     - 0.0075
      - tt, 30 samples
      - extracted
    * - pz_ratio_test_mismatch
      - sigma at most 0.040
-     - 0.0047
+     - 0.0056
      - tt, 30 samples
      - extracted
    * - pz_ratio_physics_corners, pz_ratio_test_corners
@@ -373,30 +376,31 @@ drawn core's configuration, from ``signoff run signoff/core.toml -j 2`` of the s
      - extracted
    * - double_shower
      - at most 2 %
-     - 0.44 %
+     - 0.45 %
      - ss_cold
      - extracted
    * - preamp_gain
      - at least 80 dB
-     - 77.5 dB, missed (open item)
+     - 81.2 dB
      - ff_hot
      - extracted
    * - model_peaking
-     - not yet in the configuration
-     - not yet run
-     -
+     - 40 to 60 ns
+     - 44.25 ns (51.75 ns at ss_cold)
+     - ff_hot, 1 pC, physics mode, low gain, 100 pF
      - model
    * - core_stability (drawn core)
      - at least 45 deg
-     - 75.4 deg
+     - 71.5 deg
      - ss_cold, 20 pF, test mode
      - extracted
 
-The preamplifier's open-loop gain stays below the 80 dB that the test-mode tail asks for. The residual rows
-that this gain protects hold with margin, and the row stays on the list of open items (``signoff/pending``).
-The peaking time and its active delay at each corner and pad are tabled in the document "Design failures"
-(section "Peaking over the pad range"), and the crossings of the specification's ranges, which are not rows,
-in the document "Crossings".
+The preamplifier's open-loop gain in test mode is 81.2 dB at ff_hot, 83.6 dB at ss_cold and 84.0 dB at tt,
+against the 80 dB that the test-mode tail asks for. The folding sink and its reference, 22 by 1.2 um, carry
+it. The changes that were tried are described in the document "Design failures" (section "Preamplifier gain
+below the plan"). The peaking time and its active delay at each corner and pad are tabled in the same
+document (section "Peaking over the pad range"), and the crossings of the specification's ranges, which are
+not rows, in the document "Crossings".
 
 Sensitivity to AVDD
 -------------------
@@ -419,26 +423,27 @@ Power per block
 ---------------
 
 The awake and idle current of each block at typical (3.3 V, 27 C, 100 pF pad) is from the block_power bench
-(``make block_power``) of 2026-12-21 on the extracted core. The bench wires the blocks as the channel top does,
-with an ammeter in each block's AVDD branch and in the level shifters' DVDD branch, wakes the channel in DC
-steps and averages each current over the second half of a 1 us transient. The bias sources the reference
+(``make block_power``) of 2026-12-21 on the extracted core, with the same netlists as the sign-off run of
+commit b379604 above. The bench wires the blocks as the channel top does, with an ammeter in each block's
+AVDD branch and in the level shifters' DVDD branch, wakes the channel in DC steps and averages each current
+over the second half of a 1 us transient. The bias sources the reference
 currents of the core, shaper and buffer from AVDD, so those are counted in the bias.
 
 ================ ============== =============== ============== ===============
 Block            Physics, low   Physics, high   Test, low      Test, high
 ================ ============== =============== ============== ===============
 bias             0.364 mA       0.364 mA        0.364 mA       0.364 mA
-core             5.050 mA       5.050 mA        5.049 mA       5.049 mA
+core             5.087 mA       5.087 mA        5.087 mA       5.087 mA
 shaper           0.810 mA       0.799 mA        0.810 mA       0.799 mA
 buffer           0.794 mA       0.794 mA        0.794 mA       0.794 mA
 level shifters   0.45 nA        0.45 nA         0.45 nA        0.45 nA
-sum              23.155 mW      23.118 mW       23.154 mW      23.117 mW
-power bench      23.151 mW      23.114 mW       23.150 mW      23.113 mW
+sum              23.277 mW      23.241 mW       23.276 mW      23.239 mW
+power bench      23.273 mW      23.237 mW       23.272 mW      23.235 mW
 ================ ============== =============== ============== ===============
 
-At 3.3 V the core takes 16.66 mW (72 % of the channel), the shaper 2.67 mW, the buffer 2.62 mW and the bias
+At 3.3 V the core takes 16.78 mW (72 % of the channel), the shaper 2.67 mW, the buffer 2.62 mW and the bias
 1.20 mW. The level shifters draw under 1 nA from AVDD and about 30 pA from DVDD while idle, about 1.5 nW in
-all. The sum of the blocks is within 0.004 mW (0.02 %) of the active_mw figure of the power bench in the
+all. The sum of the blocks is within 0.005 mW (0.02 %) of the active_mw figure of the power bench in the
 sign-off run above, which reads the channel's own pins 0.5 to 1 us after READY in a wake driven by the
 sequencer.
 

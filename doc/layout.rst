@@ -4,7 +4,8 @@ Layout of the core
 The cell ``core`` is drawn by one Magic script, ``layout/core.tcl``, which places the kit's devices from
 Magic's own sg13g2 generators and draws every wire by coordinates. No router is used. ``make layout``
 runs the script in batch with the kit's magicrc and writes ``build/layout/core.gds``. The cell is
-312 um wide and 949 um tall (0.30 mm2, the ``core.area_um2`` figure of ``signoff run signoff/core.toml``).
+312.3 um wide and 972.9 um tall, 303818 um2 (0.30 mm2), which is the ``core.area_um2`` figure of
+``signoff run signoff/core.toml`` in ``make -j2 check`` of 2026-12-21 on commit b379604.
 
 .. image:: core_layout.png
    :alt: the drawn core, trunks at the left, input block at the top, capacitor array at the bottom
@@ -90,7 +91,8 @@ Extraction for simulation
 
 Magic extracts every finger as a device, 1392 in all. ``make extracted`` takes signoff's extraction of
 the layout and merges the fingers with equal terminals, width and length into one instance with ``m``
-(``layout/merge.tcl``). The finger width is kept, because the kit's hv MOS noise depends on it, and the
+(``layout/merge.tcl``), which left 39 transistors in the build of ``make -j2 check`` of 2026-12-21 on
+commit b379604. The finger width is kept, because the kit's hv MOS noise depends on it, and the
 kit scales mismatch with ``m``. Junction areas are averaged and every extracted capacitor is kept, so the
 merged netlist holds all of Magic's capacitance. ``layout/names.tcl`` then gives the units of Rf, Cf, Rpz
 and Cpz their schematic names back (the Rf string is followed from fc to FB), because the pulse bench reads
@@ -110,9 +112,10 @@ which LVS reports as an open. The loop bench breaks the core's charge loop betwe
 Tian's probe. The core is fed by the bias, level shifters, shaper and buffer of ``ip/`` (schematics) and
 loaded at PZ by the shaper, with the logic driven through the kit's sg13g2_buf_1 cells.
 
-The last full run passed every check: DRC with no violation, LVS with 119 devices and 14 ports
-matched, the merged extraction accepted, and the fault caught by LVS. The phase margin of the extracted
-core (merged extraction, the other blocks as schematics), in degrees, from that run:
+``signoff run signoff/core.toml`` in ``make -j2 check`` of 2026-12-21 on commit b379604 passed every
+check: DRC with no violation, LVS with 119 devices and 14 ports matched, the merged extraction accepted,
+and the fault caught by LVS. The phase margin of the extracted core (merged extraction, the other blocks as
+schematics), in degrees, from that run:
 
 .. list-table::
    :header-rows: 1
@@ -123,28 +126,28 @@ core (merged extraction, the other blocks as schematics), in degrees, from that 
      - Physics mode
    * - tt
      - 20 pF
-     - 76.5
-     - 94.4
+     - 73.0
+     - 90.2
    * - tt
      - 120 pF
-     - 92.1
-     - 88.9
+     - 91.6
+     - 87.3
    * - ss_cold
      - 20 pF
-     - 75.4
-     - 92.0
+     - 71.5
+     - 87.5
    * - ss_cold
      - 120 pF
-     - 91.4
-     - 89.1
+     - 90.8
+     - 87.4
    * - ff_hot
      - 20 pF
-     - 78.1
-     - 95.2
+     - 74.9
+     - 91.3
    * - ff_hot
      - 120 pF
-     - 93.8
-     - 88.9
+     - 93.4
+     - 87.4
 
 Wiring capacitance
 ------------------

@@ -144,10 +144,10 @@ channel_peak_mv and channel_peaking_ns. The bench exits non-zero when a simulati
 missing. Its measure is tested by ``tests/cases/model_peak_*.sp`` and the fit's decks by
 ``tests/cases/model_fit_*.sp`` on behavioural stand-ins with known values.
 
-Each corner below was run with ``signoff sim signoff/arbpulse.toml model --corner CORNER --samples 0 -j 1
---out build/signoff/model_CORNER`` on 2026-12-21, beside other jobs on the shared machine. The transistor
-figures are from the channel with the extracted core (merged fingers) and the other blocks as schematics;
-the model figures are from the model fitted in the same run.
+The figures below are from the model bench of ``signoff run signoff/arbpulse.toml`` in ``make -j2 check`` of
+2026-12-21 on commit b379604, one run at each corner. The transistor figures are from the channel with the
+extracted core (merged fingers) and the other blocks as schematics. The model figures are from the model
+fitted in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -158,36 +158,35 @@ the model figures are from the model fitted in the same run.
      - peak_error_pct (model_peak, at most 2 %)
      - Peaking, transistors (extracted)
      - Peaking, model (model_peaking, 40 to 60 ns)
-     - CPU time of the bench
    * - tt
      - 128.70 mV
-     - 128.27 mV
-     - 0.334
+     - 128.24 mV
+     - 0.352
      - 48.75 ns
      - 48.25 ns
-     - 51 s
    * - ss_cold
-     - 126.83 mV
-     - 126.42 mV
-     - 0.327
+     - 126.82 mV
+     - 126.37 mV
+     - 0.352
      - 52.25 ns
      - 51.75 ns
-     - 47 s
    * - ff_hot
      - 129.54 mV
-     - 129.10 mV
-     - 0.335
+     - 129.09 mV
+     - 0.342
      - 44.75 ns
      - 44.25 ns
-     - 45 s
 
-The fit alone took 15 s and the channel's deck alone 18 s at tt, each run by hand on the same netlists; the
+In the earlier runs of ``signoff sim signoff/arbpulse.toml model --corner CORNER --samples 0 -j 1 --out
+build/signoff/model_CORNER`` of 2026-12-21, before the folding sink and its reference were made 22 by
+1.2 um, the bench took 45 to 51 s of CPU time at each corner beside other jobs on the shared machine. The
+fit alone took 15 s and the channel's deck alone 18 s at tt, each run by hand on the same netlists, and the
 model's deck takes about 1 s.
 
 Fitted parameters
 -----------------
 
-From the same runs (``model.lib`` in each run folder):
+From the same sign-off run (``model.lib`` in each corner's folder of the model bench):
 
 .. list-table::
    :header-rows: 1
@@ -205,24 +204,24 @@ From the same runs (``model.lib`` in each run folder):
      - 18.6
      - 12.4
    * - ``vin_drop`` (V)
-     - 0.688
-     - 0.778
-     - 0.586
+     - 0.689
+     - 0.779
+     - 0.587
    * - ``rin`` (Ohm)
-     - 23.3
-     - 26.9
-     - 20.1
+     - 23.6
+     - 27.1
+     - 20.4
    * - ``tau_core_physics``, ``tau_core_test`` (ns)
-     - 1.42, 3.42
-     - 1.50, 3.71
-     - 1.28, 3.28
+     - 1.44, 3.59
+     - 1.53, 3.89
+     - 1.30, 3.47
    * - ``cf_physics`` (pF), ``rf_physics`` (kOhm)
      - 10.14, 25.04
      - 11.14, 27.35
      - 9.14, 22.80
    * - ``cf_test`` (pF), ``rf_test`` (kOhm)
-     - 0.523, 499.7
-     - 0.570, 544.6
+     - 0.524, 499.7
+     - 0.572, 544.8
      - 0.478, 455.9
    * - ``follower_gain``, ``ro`` (Ohm)
      - 0.857, 113
@@ -243,9 +242,9 @@ From the same runs (``model.lib`` in each run folder):
    * - ``tau_buffer`` (ns), ``rout`` (Ohm)
      - 0.67, 5.8
      - 0.82, 6.2
-     - 0.55, 5.4
+     - 0.54, 5.4
    * - ``fc_min``, ``drv_min`` (V)
-     - 0.088, 0.000
+     - 0.087, 0.000
      - 0.072, 0.000
      - 0.106, 0.000
    * - ``out_headroom`` (V)
@@ -257,11 +256,10 @@ Planted fault
 -------------
 
 ``tests/faults/rb_length_slip.patch`` writes Rb of the shaper 1567 um long instead of 567 um. The fit
-follows the faulty shaper, so the model still matches the transistors (peak_error_pct 0.15 to 0.38 %), and
+follows the faulty shaper, so the model still matches the transistors (peak_error_pct 0.15 to 0.39 %), and
 only its own peaking shows the fault: 73.75 ns at tt, 80.25 ns at ss_cold and 66.25 ns at ff_hot, against
-the 60 ns of model_peaking (the transistors peak 0.5 to 1 ns later). This was run through ``signoff run --only faults`` on a trial configuration that
-holds the model bench, the model_peaking row and this fault alone, since a fault's clean run otherwise
-runs every row of the configuration.
+the 60 ns of model_peaking (the transistors peak 0.5 to 1 ns later). These figures are from the faults of
+the sign-off run above, which caught the fault by model_peaking.
 
 Pile-up
 -------
@@ -298,4 +296,4 @@ Limits
 - Wake-up is one time constant of the bias. The baseline steps, the precharge and the charge injection at
   RESET's release are not modelled, and PRECHARGE has no port.
 - Noise and mismatch are not modelled. The baseline is the low-gain one at both gains.
-- The model peaks 0.5 ns earlier than the transistors and 0.33 % lower at every corner.
+- The model peaks 0.5 ns earlier than the transistors and 0.34 to 0.35 % lower at every corner.

@@ -143,9 +143,9 @@ The checks are measured in the deck's control block and each is logged as ``chec
 The bridges delay every output by about 2.7 ns after its clock edge, so a count reads 0.108 above its
 whole number.
 
-Results of ``signoff sim signoff/arbpulse.toml sequencer flow --corner tt --samples 0 -j 2 --out
-build/signoff/logic`` (2026-12-21), on the model fitted at tt to the extracted core and the schematics of
-the other blocks:
+Results of the sequencer bench of ``signoff run signoff/arbpulse.toml`` in ``make -j2 check`` of
+2026-12-21 on commit b379604, on the model fitted at tt to the extracted core and the schematics of the
+other blocks:
 
 .. list-table::
    :header-rows: 1
@@ -156,11 +156,11 @@ the other blocks:
    * - counts, every wake
      - 1.108, 24.108, 48.108 and 96.108 (wake 2: 1.108, 24.108, 48.108)
    * - baseline at READY, wakes 1, 3, 4
-     - 0.007, 0.007 and 0.013 mV
+     - 0.007, 0.007 and 0.014 mV
    * - gain at READY, wakes 1, 3, 4
      - below 0.001 %
    * - settled charge height, physics and test
-     - 130.2 and 126.9 mV
+     - 128.3 and 124.2 mV
    * - wake 2: READY, and the outputs after the drop
      - READY stays at 0, ENABLE, PRECHARGE and RESET at their sleep levels 17.7 ns after WAKE falls
    * - ``failures``
@@ -168,9 +168,11 @@ the other blocks:
    * - ``unknown_outputs`` (reset test)
      - 0
 
-The command took 28 s of CPU time, almost all of it in the model fit. With the planted fault
-``ready_early`` (READY one count early, ``tests/faults/ready_early.patch``) the bench reads 95.108 clocks
-for READY in wakes 1, 3 and 4 and gives ``failures = 3``, so the row sequencer_bench fails. The stand-in tests (``tests/cases/sequencer_*.sp``) run the same deck around a behavioural
+In an earlier run of ``signoff sim signoff/arbpulse.toml sequencer flow --corner tt --samples 0 -j 2 --out
+build/signoff/logic`` of 2026-12-21 the command took 28 s of CPU time, almost all of it in the model fit.
+With the planted fault ``ready_early`` (READY one count early, ``tests/faults/ready_early.patch``), in the
+faults of the sign-off run above, the bench reads 95.108 clocks for READY in wakes 1, 3 and 4 and gives
+``failures = 3``, so the row sequencer_bench fails. The stand-in tests (``tests/cases/sequencer_*.sp``) run the same deck around a behavioural
 channel whose baseline or gain settles too slowly, and must give exactly three failures each.
 
 Reset test
@@ -227,7 +229,7 @@ derates set again. ``violations`` is the sum of the detailed router's DRC marker
 the antenna check on the final database, and the slew, capacitance and fanout violations at both
 corners.
 
-Results of the run ``build/signoff/logic`` above, from the routed layout:
+Results of the flow bench of the same sign-off run, from the routed layout:
 
 .. list-table::
    :header-rows: 1

@@ -34,59 +34,61 @@ sensitivity to AVDD, the power of each block and the main curves.
 
 ## Results
 
-Every figure below is from `signoff run signoff/arbpulse.toml -j 6 --out build/signoff/final` of 2026-12-21,
-on the extracted core (Magic's capacitance, parallel fingers merged, `make extracted`) with the other blocks
-as schematics, worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and
-ff_hot (3.6 V, 85 C, passives bcs) and the conditions of each row. core_stability is from
-`signoff run signoff/core.toml -j 2` of the same day. Apart from the model and sequencer rows, which name
-their own runs, no figure comes from a model.
+Every figure below is from `make -j2 check` of 2026-12-21 on commit b379604, which ran
+`signoff run signoff/arbpulse.toml` and `signoff run signoff/core.toml` side by side. The channel's benches
+ran the extracted core (Magic's capacitance, parallel fingers merged, `make extracted`) with the other blocks
+as schematics. Each figure is the worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C,
+passives wcs) and ff_hot (3.6 V, 85 C, passives bcs) and the conditions of its row. core_stability is the
+one row of the core's configuration. model_peak compares the fitted Verilog-A model with the transistors,
+model_peaking is the fitted model's own figure, and sequencer_bench runs the sequencer around the model
+fitted at tt. No other figure comes from the model.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
 | main_gain_typical | 120 to 147 mV | 128.7 mV at tt | pulse |
 | main_gain_corners | 107 to 160 mV | 126.8 mV (ss_cold) to 129.5 mV (ff_hot) on the bench's 100 pF pad; 126.6 to 130.1 mV over 20 to 120 pF | pulse |
-| enc_test | at most 0.6 fC | 0.524 fC (ss_cold at 85 C) | noise |
-| enc_test_stretch (stretch) | at most 0.4 fC | 0.458 fC at tt, missed | noise |
+| enc_test | at most 0.6 fC | 0.529 fC (ss_cold at 85 C) | noise |
+| enc_test_stretch (stretch) | at most 0.4 fC | 0.463 fC at tt, missed | noise |
 | peaking_physics | 40 to 60 ns | 42.75 ns (ff_hot, 20 pF) to 53.75 ns (ss_cold, 120 pF) | pulse |
-| peaking_test | 40 to 60 ns | 43.25 ns (ff_hot, 20 pF) to 57.75 ns (ss_cold, 120 pF) | pulse |
-| nonlinearity_physics | at most 1 % | 0.157 % (ff_hot) | linearity |
-| residual_physics | at most 8 % | 2.87 % (ss_cold, 120 pF) | pulse |
-| residual_test | at most 8 % | 3.39 % (ss_cold, 120 pF) | pulse |
-| residual_physics_mismatch | at most 8 % | 1.78 % (worst of 30 samples at tt) | pulse |
-| residual_test_mismatch | at most 8 % | 2.10 % (worst of 30 samples at tt) | pulse |
-| wake_physics, wake_test | at most 3 us | 2.393 us, set by READY, on 1 nF | wake |
-| wake_physics_board, wake_test_board (project) | at most 3 us | 2.3935 us, set by READY, on 120 pF with 10 uF | wake |
+| peaking_test | 40 to 60 ns | 43.25 ns (ff_hot, 20 pF) to 58.25 ns (ss_cold, 120 pF) | pulse |
+| nonlinearity_physics | at most 1 % | 0.158 % (ff_hot) | linearity |
+| residual_physics | at most 8 % | 2.88 % (ss_cold, 120 pF) | pulse |
+| residual_test | at most 8 % | 3.48 % (ss_cold, 120 pF) | pulse |
+| residual_physics_mismatch | at most 8 % | 1.84 % (worst of 30 samples at tt) | pulse |
+| residual_test_mismatch | at most 8 % | 2.25 % (worst of 30 samples at tt) | pulse |
+| wake_physics, wake_test | at most 3 us | 2.3932 us (physics) and 2.3935 us (test) at ss_cold, set by READY, on 1 nF | wake |
+| wake_physics_board, wake_test_board (project) | at most 3 us | 2.3935 us at ss_cold, set by READY, on 120 pF with 10 uF | wake |
 | wake stretch rows (stretch) | at most 1 us | 2.39 us, missed | wake |
-| active_power | at most 32 mW | 23.2 mW at tt | power |
-| sleep_current | at most 10 uA | 0.116 uA (ss_cold) | power |
-| preamp_stability_test | at least 45 deg | 75.3 deg (ss_cold, 20 pF) | loop |
-| preamp_stability_physics | at least 45 deg | 88.9 deg (tt, 120 pF) | loop |
-| shaper_stability | at least 45 deg | 87.3 deg (ff_hot) | loop |
+| active_power | at most 32 mW | 23.3 mW at tt | power |
+| sleep_current | at most 10 uA | 0.115 uA (ss_cold) | power |
+| preamp_stability_test | at least 45 deg | 71.5 deg (ss_cold, 20 pF) | loop |
+| preamp_stability_physics | at least 45 deg | 87.3 deg (tt, 120 pF) | loop |
+| shaper_stability | at least 45 deg | 87.2 deg (ff_hot) | loop |
 | buffer_stability | at least 45 deg | 67.6 deg (ff_hot) | loop |
 | bias_startup | at most 500 ns | 188 ns (ss_cold) | startup |
-| model_peak | at most 2 % | 0.335 % (ff_hot), model against the channel at 1 pC, from `signoff sim` runs of the model bench (`doc/model.rst`) | model |
-| model_peaking (project) | 40 to 60 ns | 44.25 (ff_hot) to 51.75 ns (ss_cold), the fitted model's own peaking, same runs | model |
+| model_peak | at most 2 % | 0.352 % (ss_cold), the model against the transistors at 1 pC (document "Verilog-A model of the channel") | model |
+| model_peaking (project) | 40 to 60 ns | 44.25 ns (ff_hot) to 51.75 ns (ss_cold), the fitted model's own peaking | model |
 | sequencer_bench | 0 | 0 failed checks of 29, around the model fitted at tt | sequencer |
 | sequencer_reset | 0 | 0 unknown outputs | sequencer |
 | flow_violations | 0 | 0 (routing DRC, antennas, slew, capacitance, fanout) | flow |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 13.487 ns (slow), 14.317 ns (fast) | flow |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.216 ns (slow), 0.152 ns (fast) | flow |
 | ready_settled, ready_settled_board (project) | 0 | 0 at every corner, pad and decoupling | wake |
-| pz_ratio_physics_corners, pz_ratio_test_corners (project) | 0.98 to 1.02 | 1.000004 at every corner | pulse |
-| pz_ratio_physics_mismatch (project) | sigma at most 0.040 | 0.0062 (30 samples at tt) | pulse |
-| pz_ratio_test_mismatch (project) | sigma at most 0.040 | 0.0048 (30 samples at tt) | pulse |
-| double_shower (project) | at most 2 % | 0.44 % (ss_cold) | pulse |
-| preamp_gain (project) | at least 80 dB | 77.5 dB (ff_hot), missed | loop |
-| core_stability (drawn core) | at least 45 deg | 75.4 deg (ss_cold, 20 pF, test mode) | core_loop |
+| pz_ratio_physics_corners, pz_ratio_test_corners (project) | 0.98 to 1.02 | 1.000004 at worst | pulse |
+| pz_ratio_physics_mismatch (project) | sigma at most 0.040 | 0.0075 (30 samples at tt) | pulse |
+| pz_ratio_test_mismatch (project) | sigma at most 0.040 | 0.0056 (30 samples at tt) | pulse |
+| double_shower (project) | at most 2 % | 0.45 % (ss_cold) | pulse |
+| preamp_gain (project) | at least 80 dB | 81.2 dB (ff_hot) | loop |
+| core_stability (drawn core) | at least 45 deg | 71.5 deg (ss_cold, 20 pF, test mode) | core_loop |
 
-The sequencer and flow rows are from `signoff sim signoff/arbpulse.toml sequencer flow --corner tt --samples 0
--j 2 --out build/signoff/logic` of the same day. The sequencer bench drives the channel model fitted at tt, and
-the slacks are from the routed sequencer with its extracted parasitics; `doc/sequencer.rst` gives both.
+The sequencer bench drives the channel model fitted at tt, and the slacks are from the routed sequencer with
+its extracted parasitics. The document "Wake sequencer" gives both.
 
-The spread (sigma) of the ratio of Rf·Cf to Rpz·Cpz over the 30 mismatch samples at tt is 0.62 % in
-physics mode and 0.48 % in test mode, from each sample's own device values. Over the same samples the
-residual moves by 0.16 % of the peak for each 1 % of ratio error (a straight-line fit, correlation 0.99 in
-physics and 0.97 in test mode), so the ratio's mismatch adds about 0.1 % of residual at one sigma.
+The spread (sigma) of the ratio of Rf·Cf to Rpz·Cpz over the 30 mismatch samples at tt is 0.75 % in
+physics mode and 0.56 % in test mode, from each sample's own device values. Over the same samples the
+residual moves by 0.15 to 0.17 % of the peak for each 1 % of ratio error (a straight-line fit of each
+sample's printed figures, correlation 0.99 in physics and 0.98 in test mode), so the ratio's mismatch adds
+about 0.1 % of residual at one sigma.
 
 The Verilog-A model, its fit to the blocks and its figures at each corner are described in `doc/model.rst`.
 Its pile-up over a train of 3000 bunches, with the first ten on transistors beside it, is recorded in
