@@ -465,14 +465,14 @@ sign-off, with the other blocks as schematics. The date in each title is that of
 
    Peak at OUT against charge from 0.1 to 6 pC in physics mode at low gain (transfer bench, which runs the
    linearity bench of the row nonlinearity_physics, tt, 2026-12-21, extracted core). The deviation from
-   the least-squares line is given in % of the 6 pC peak. Its largest magnitude, 0.085 % at 6 pC, is the
+   the least-squares line is given in % of the 6 pC peak. Its largest magnitude, 0.087 % at 6 pC, is the
    row's figure at tt.
 
 .. figure:: enc_pad.png
    :alt: ENC in test mode against pad capacitance at low and high gain
 
    ENC in test mode against the pad capacitance at typical (enc_pad bench, tt, 2026-12-21, extracted core),
-   from 0.298 fC on 20 pF to 0.505 fC on 120 pF at low gain and 0.215 to 0.449 fC at high gain. The bench
+   from 0.300 fC on 20 pF to 0.510 fC on 120 pF at low gain and 0.217 to 0.452 fC at high gain. The bench
    measures as the noise bench does, and its 100 pF points equal that bench's figures at tt and 27 C.
 
 .. figure:: wake.png

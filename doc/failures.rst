@@ -153,7 +153,10 @@ The tables give the peaking time at OUT and A, in ns, on the extracted core, fro
 ``signoff run signoff/arbpulse.toml -j 6 --out build/signoff/final`` of 2026-12-21 (merged extraction of
 the core, the other blocks as schematics) and, for the crossings, of ``make crossings`` (crossings
 document). A is the peaking time less P of the same mode and gain at the same corner. The bench reads the
-peak on a 0.5 ns time step, so a single figure carries about 0.25 ns of rounding.
+peak on a 0.5 ns time step, so a single figure carries about 0.25 ns of rounding. That run was on the core
+before its sink was lengthened. The sign-off run on the present core, with the 1.2 um sink, moved the
+test-mode figures by up to 0.5 ns (58.25 ns at ss_cold on 120 pF against 57.75 ns) and left the
+physics-mode extremes as they are.
 
 ======= ====== ============ ============= ============= =============
 Corner  Pad    Physics, low Physics, high Test, low     Test, high

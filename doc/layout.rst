@@ -155,7 +155,8 @@ Wiring capacitance
 The total extracted capacitance of each net in the merged netlist, in fF, is listed by
 ``tclsh layout/wiring.tcl build/layout/core_merged.spice`` after ``make extracted``. The first floorplan
 is the earlier drawing of this script, with the compensation capacitor of the previous schematic on FC
-and full-length metal2 on every transistor column.
+and full-length metal2 on every transistor column. The present figures are of the drawing with the 1.2 um
+sink, whose longer fingers add about 30 fF to fold.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +166,7 @@ and full-length metal2 on every transistor column.
      - Present floorplan
    * - fc
      - 631
-     - 270
+     - 273
    * - IN
      - 1520
      - 1118
@@ -174,16 +175,16 @@ and full-length metal2 on every transistor column.
      - 800
    * - fold
      - 656
-     - 255
+     - 286
    * - FB
      - 313
-     - 170
+     - 171
    * - cfgroup
      - 303
-     - 185
+     - 186
    * - cadd
      - (not drawn)
-     - 1775
+     - 1777
    * - FB to cfgroup
      - 33
      - 12
@@ -191,7 +192,7 @@ and full-length metal2 on every transistor column.
      - 10
      - 8
 
-Of the 270 fF on fc, 57 fF is to cfgroup, which the idle switch ties to fc in test mode and which
+Of the 273 fF on fc, 57 fF is to cfgroup, which the idle switch ties to fc in test mode and which
 adds to Cf in physics mode. About 100 fF is the area and fringe capacitance of the metal5 bottom plates
 of the 20 Cf units, which no floorplan removes. The stray capacitance across the test-mode Cf (FB to
 cfgroup and fc) is 20 fF, about half of it in the Cf switch and most of the rest along the FB line of
