@@ -196,23 +196,26 @@ build of the core and the measurement tests run side by side:
 
 ## CPU time
 
-The CPU time of each bench in `signoff run signoff/arbpulse.toml -j 6 --out build/signoff/final` of
-2026-12-21, on the extracted core, as the sum of each run's wall time on a loaded machine (6 runs of it, 2 of
-the crossings), which is close to its CPU time:
+The CPU time of each bench in the sign-off run of the present design (`make -j2 check` of 2026-12-21 on
+commit b379604, on the extracted core), as the sum of each run's wall time while both configurations and
+the measurement tests shared 8 cores, which is close to its CPU time:
 
 | Bench | Runs | CPU time (s) |
 |---|---|---|
-| pulse (9 corner and pad points, 3 at the default pad, 30 mismatch samples) | 42 | 3779 |
-| wake (6 with 1 nF, 3 with 10 uF) | 9 | 2130 |
-| loop | 9 | 671 |
-| power | 3 | 387 |
-| noise | 10 | 359 |
-| linearity | 3 | 233 |
-| startup | 3 | 81 |
-| model (from its own `signoff sim` runs, a corner each) | 3 | 143 |
+| pulse (9 corner and pad points, 3 at the default pad, 30 mismatch samples) | 42 | 3561 |
+| wake (6 with 1 nF, 3 with 10 uF) | 9 | 1609 |
+| loop | 9 | 572 |
+| noise | 10 | 569 |
+| power | 3 | 270 |
+| linearity | 3 | 225 |
+| model (fit, channel and model at each corner) | 3 | 110 |
+| flow (the sequencer through the OpenROAD flow, one run) | 1 | 94 |
+| startup | 3 | 65 |
+| sequencer (reset test, fit at tt, bench around the model) | 1 | 20 |
 
-The whole run took 1832 s of wall time and 8495 s of user time, its faults 428 s of wall time (three
-planted faults side by side, each rebuilding the extraction). `signoff run signoff/core.toml -j 2` took 160 s
-(268 s of user time), and the measurement tests 80 s on 6 cores (318 s of user time). A pulse run of the
-extracted core takes 1.3 to 1.4 times that of the schematic. CI runs both configurations side by side,
-and the wall time of each landing's CI run is given in the issue's closing note.
+That run took 30.5 minutes of wall time and 8600 s of user time. Its spec took 1000 s and its five
+faults 806 s, each fault on one core beside the others. The fault cpz_units_small then reran residual_test
+at nine corner and pad points, 784 s in a row, so it is now aimed at the physics-mode ratio row, three
+runs. `signoff run signoff/core.toml` took about 4 minutes beside it, and the measurement tests ran beside
+both. A pulse run of the extracted core takes 1.3 to 1.4 times that of the schematic. CI runs both
+configurations side by side, and signoff prints the seconds of each check in the log.
