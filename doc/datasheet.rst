@@ -405,14 +405,14 @@ not rows, in the document "Crossings".
 Sensitivity to AVDD
 -------------------
 
-The sensitivity at typical is from ``make supply`` on the extracted core on 2026-12-21 (supply bench, 100 pF
+The sensitivity at typical is from ``make supply`` on the extracted core with the 1.2 um sink, 2026-12-21 (supply bench, 100 pF
 pad returned to AVDD, low gain). A charge is the charge at IN that would give the same deviation at OUT.
 
 ========= ==================== ========================= ======================= ===================
 Mode      1 mV step: charge    1 mV step: settled OUT    1 mV at 1 MHz: charge   1 mV at 1 MHz: OUT
 ========= ==================== ========================= ======================= ===================
-physics   -37.6 fC             0.83 mV                   26.4 fC                 3.40 mV
-test      0.40 fC              0.82 mV                   0.40 fC                 1.00 mV
+physics   -37.7 fC             0.83 mV                   26.4 fC                 3.40 mV
+test      0.40 fC              0.82 mV                   0.40 fC                 1.01 mV
 ========= ==================== ========================= ======================= ===================
 
 In physics mode 38 pF of gate capacitance that compensates the charge loop is switched onto IN and returns to

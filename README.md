@@ -124,13 +124,13 @@ a 120 pF pad would take 120 fC for each mV of AVDD. The OUT baseline moves about
 board capacitor to an ordinary 10 uF ceramic. The benches use this model (1 nF by default) and run the wake rows
 at both ends.
 
-The sensitivity to AVDD at typical, from `make supply` on the extracted core on 2026-12-21 (100 pF pad, low
+The sensitivity to AVDD at typical, from `make supply` on the extracted core with the 1.2 um sink, 2026-12-21 (100 pF pad, low
 gain), as the charge at IN that would give the same deviation at OUT:
 
 | Mode | 1 mV step: charge | 1 mV step: settled OUT baseline | 1 mV at 1 MHz: charge | 1 mV at 1 MHz: OUT |
 |---|---|---|---|---|
-| physics | -37.6 fC | 0.83 mV | 26.4 fC | 3.40 mV |
-| test | 0.40 fC | 0.82 mV | 0.40 fC | 1.00 mV |
+| physics | -37.7 fC | 0.83 mV | 26.4 fC | 3.40 mV |
+| test | 0.40 fC | 0.82 mV | 0.40 fC | 1.01 mV |
 
 In physics mode the 38 pF of gate capacitance that compensates the loop is switched onto IN and returns to
 AVSS, so it takes about 38 fC for each mV of AVDD, as a pad returned to AVSS would. Against the physics full
