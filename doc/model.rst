@@ -277,11 +277,11 @@ same script on triangles of known height and tail, where the errors, walks and m
 on runs that are missing or too short, which must fail. The record's tables are read by
 ``model/tables.tcl``, which ``tests/train.tcl`` tests.
 
-In the run of 2026-12-21, every peak of the model lay within 0.056 % of the superposition of its own
+In the run of 2026-12-21 on the core with the 1.2 um sink, every peak of the model lay within 0.056 % of the superposition of its own
 single-bunch response (rms 0.006 %), and the baseline walked by up to 15.9 mV before a bunch (rms 9.0 mV).
 The largest errors are those of the smallest charges, whose peak is mostly the tail of the bunches before.
-The ten bunches on transistors agreed with the model within 0.81 % in peak and 1.2 mV in baseline walk.
-The run took 42 s on transistors and 163 s for the model (wall time, one thread), beside other jobs on the
+The ten bunches on transistors agreed with the model within 0.80 % in peak and 1.2 mV in baseline walk.
+The run took 40 s on transistors and 152 s for the model (wall time, one thread), beside other jobs on the
 shared machine.
 
 Limits
