@@ -98,7 +98,8 @@ The peaking time at each pad and corner, and the active delay that it holds, are
 `doc/failures.rst`. The crossings of the specification's ranges are run outside CI (`make crossings`) and
 recorded in `doc/crossings.rst`.
 
-Open rows and parts not built yet are listed, with their reasons, in `signoff/pending`.
+Every row is met except the two stretch rows, which gate nothing and stand with their figures in
+`signoff/pending`.
 
 ## Ports
 
