@@ -98,8 +98,8 @@ The peaking time at each pad and corner, and the active delay that it holds, are
 `doc/failures.rst`. The crossings of the specification's ranges are run outside CI (`make crossings`) and
 recorded in `doc/crossings.rst`.
 
-Every row is met except the two stretch rows, which gate nothing and stand with their figures in
-`signoff/pending`.
+Every row is met except the stretch rows (ENC of 0.4 fC at typical, wake-up within 1 us), which gate nothing
+and stand with their figures in `signoff/pending`.
 
 ## Ports
 
