@@ -5,34 +5,12 @@
 # fitted model on the same fixture and charge, and prints the figures of model/peak.ngs.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root model common.tcl]
 set figures {peak_error_pct peaking_ns model_peak_mv channel_peak_mv channel_peaking_ns}
 
 proc fail {message} {
     puts stderr "model bench: $message"
     exit 1
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc errors {log} {
-    set found {}
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|error:|failed!|= +failed|timestep too small|simulation\(s\) aborted|no such vector|no such variable|can't evaluate|undefined parameter|unable to open|not available or has zero length|equals what|invalid|no such file} $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
 }
 
 # a deck in the run folder: the corner, the standard cells for the fixture's drivers, the given includes,
