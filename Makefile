@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all sequencer model train flow layout extracted plots test pulse supply block_power crossings signoff check clean
+.PHONY: all sequencer model train flow layout extracted plots test pulse supply block_power overload crossings signoff check clean
 
 all: sequencer model
 
@@ -95,7 +95,7 @@ doc/wake.png: $(WAKE_TRACE) plots/wake.gp plots/style.gp
 	$(call plot_draw,plots/wake.gp,$<,data='$<')
 
 # the awake current and power of each block at typical, for the datasheet
-block_power: all
+block_power: all extracted
 	signoff sim signoff/arbpulse.toml block_power --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/block_power
 
 # kit devices only in the blocks, then the measurement tests
@@ -107,8 +107,12 @@ test: all
 	tclsh tests/train.tcl
 
 # the channel's main pulse bench at typical
-pulse: all
+pulse: all extracted
 	signoff sim signoff/arbpulse.toml pulse --corner tt --samples 0
+
+# ten times full scale and six probes after it in each mode at typical, for the datasheet
+overload: all extracted
+	signoff sim signoff/arbpulse.toml overload --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/overload
 
 # the model over a bunch train at typical, fitted through signoff, with the pile-up record; not in CI
 train: all layout extracted
@@ -116,7 +120,7 @@ train: all layout extracted
 	tclsh model/train.tcl $(BUILD)/signoff/train/spec/model/tt doc/train.rst
 
 # the channel's sensitivity to AVDD at typical, for the datasheet
-supply: all
+supply: all extracted
 	signoff sim signoff/arbpulse.toml supply --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/supply
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
