@@ -27,7 +27,8 @@ set step_level = $&step_level
 alter @vsupply[pwl] = [ 0 $source_level 1u $source_level 1.001u $step_level ]
 
 * each figure is taken at low gain against the OUT peak for 1 fC (fc_per_mv) or as OUT per AVDD (mv_per_mv):
-*   charge_step: the largest OUT deviation from its level before a 1 mV AVDD step, in fC per mV
+*   charge_step: the largest OUT deviation from its level before a 1 mV AVDD step, in fC per mV, signed
+*   charge_step_abs: its magnitude
 *   baseline_step: the OUT shift 19 to 20 us after a 1 mV AVDD step, in mV per mV
 *   charge_1mhz: the OUT amplitude for 1 mV of AVDD amplitude at 1 MHz, in fC per mV
 *   baseline_1mhz: the OUT amplitude over the AVDD amplitude at 1 MHz, in mV per mV
@@ -62,8 +63,9 @@ foreach physics 1 0
     let deviation = lowest - before
   end
   let charge_step_{$mode}_fc_per_mv = deviation*1e3/step_mv/mv_per_fc
+  let charge_step_{$mode}_abs_fc_per_mv = abs(deviation*1e3/step_mv/mv_per_fc)
   let baseline_step_{$mode}_mv_per_mv = (after - before)*1e3/step_mv
-  print charge_step_{$mode}_fc_per_mv baseline_step_{$mode}_mv_per_mv
+  print charge_step_{$mode}_fc_per_mv charge_step_{$mode}_abs_fc_per_mv baseline_step_{$mode}_mv_per_mv
 
   alter @vsupply[acmag] = 1
   ac lin 1 1meg 1meg

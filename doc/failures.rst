@@ -190,6 +190,26 @@ gain). The peaking time runs from 42.75 to 57.75 ns at the sign-off corners, at 
 of the window, and from 41.25 to 58.75 ns at the crossings, 1.25 ns inside. Test mode grows faster with the
 pad than physics mode, because its rise carries the capacitance on FC times Ct/Cf.
 
+Supply rejection in physics mode
+--------------------------------
+
+The physics compensation was 90 nmos gates of 10 by 10 um from cadd to AVSS, about 40 pF with its wiring.
+IN follows AVDD, so in physics mode it read each mV of AVDD as input charge: -37.7 fC per mV for a step and
+26.4 fC per mV at 1 MHz (supply bench at tt, extracted core, 100 pF pad, low gain). The compensation is now
+six cap_cmim units of 66.4 um from cadd to AVDD, drawn with cadd on the top plates. The same bench gives
+6.64 fC per mV for the step and 6.44 fC per mV at 1 MHz in physics mode, and 0.40 fC per mV in test mode
+as before.
+
+A pmos gate with source, drain and well at AVDD would need a third of the area, but it sits at the input's
+VSG, on the knee of its C(V). At tt a 10 by 10 um gate of the kit's model gave 216 fF at a VSG of 0.6 V and
+377 fF at 0.8 V, so that capacitance would follow the input's VSG over corners and crossings.
+
+What is left in physics mode comes from the OUT baseline, which follows AVDD by 0.83 mV per mV (PZ and
+VREF by 0.87, SOUT by 0.83, 19 us after the step). At 133 mV/pC that reads as 6.2 fC per mV, and the
+figures are the same at 1 MHz. The baseline follows VREF and the core's PZ, which track each other, so the
+core cannot take it out. The supply rows of 2 fC per mV therefore hold in test mode and stand open in
+physics mode.
+
 Operating point lost after small changes
 ----------------------------------------
 

@@ -4,8 +4,9 @@ Layout of the core
 The cell ``core`` is drawn by one Magic script, ``layout/core.tcl``, which places the kit's devices from
 Magic's own sg13g2 generators and draws every wire by coordinates. No router is used. ``make layout``
 runs the script in batch with the kit's magicrc and writes ``build/layout/core.gds``. The cell is
-312.3 um wide and 972.9 um tall, 303818 um2 (0.30 mm2), which is the ``core.area_um2`` figure of
-``signoff run signoff/core.toml`` in ``make -j2 check`` of 2026-12-21 on commit b379604.
+312.3 um wide and 1041.0 um tall, 325094 um2 (0.33 mm2), which is the ``core.area_um2`` figure of
+``signoff run signoff/core.toml --only drc,lvs`` on the drawing with the MIM compensation. The drawing
+with the gate compensation was 972.9 um tall (0.30 mm2).
 
 .. image:: core_layout.png
    :alt: the drawn core, trunks at the left, input block at the top, capacitor array at the bottom
@@ -22,7 +23,7 @@ The cell is one column of rows, each with its own channel of horizontal metal3 t
    * - Row
      - Contents
    * - physics input capacitance
-     - the 90 gates of 10 by 10 um on cadd, as nine NMOS of ten fingers in five rows
+     - six cap_cmim units of 66.4 um from cadd to AVDD, in two rows of three
    * - small NMOS
      - the reference diode, its mirrors, the cascode gate diode, the bypass and sleep pulls
    * - single capacitors
@@ -43,6 +44,12 @@ The cell is one column of rows, each with its own channel of horizontal metal3 t
 The rows on FC and cfgroup (capacitor array to large PMOS) follow each other, and the devices on FC
 are placed first in their rows, next to the trunks. The bias rows sit below the array, out of the span
 of the signal trunks. The switch onto IN is placed in the row just below the input block.
+
+The physics input capacitance returns to AVDD, because IN follows AVDD. Its top plates (TopMetal1) are
+on cadd and its metal5 bottom plates on AVDD, so the bottom plates' capacitance to the substrate falls
+on AVDD, and the bottom plates screen cadd from the substrate. The six units give 39.7 pF at tt, 43.7 pF
+at ss_cold and 35.7 pF at ff_hot (cap_cmim wcs and bcs). Each unit stays within the kit's largest MIM
+area of 5625 um2, a rule that the kit's KLayout deck does not check.
 
 Every net that reaches more than one channel, and every port, has a vertical metal4 trunk at the left.
 A track runs from its trunk to the last terminal of its net in the channel. Gates and guard rings reach
@@ -89,11 +96,10 @@ Kit workarounds
 Extraction for simulation
 -------------------------
 
-Magic extracts every finger as a device, 1392 in all. ``make extracted`` takes signoff's extraction of
+Magic extracts every finger as a device, 1302 in all. ``make extracted`` takes signoff's extraction of
 the layout and merges the fingers with equal terminals, width and length into one instance with ``m``
-(``layout/merge.tcl``), which left 39 transistors in the build of ``make -j2 check`` of 2026-12-21 on
-commit b379604. The finger width is kept, because the kit's hv MOS noise depends on it, and the
-kit scales mismatch with ``m``. Junction areas are averaged and every extracted capacitor is kept, so the
+(``layout/merge.tcl``), which leaves 38 transistors. The finger width is kept, because the kit's hv MOS
+noise depends on it, and the kit scales mismatch with ``m``. Junction areas are averaged and every extracted capacitor is kept, so the
 merged netlist holds all of Magic's capacitance. ``layout/names.tcl`` then gives the units of Rf, Cf, Rpz
 and Cpz their schematic names back (the Rf string is followed from fc to FB), because the pulse bench reads
 their values by name, and it stops the build when a unit is missing. Both configurations point the core's
@@ -112,10 +118,11 @@ which LVS reports as an open. The loop bench breaks the core's charge loop betwe
 Tian's probe. The core is fed by the bias, level shifters, shaper and buffer of ``ip/`` (schematics) and
 loaded at PZ by the shaper, with the logic driven through the kit's sg13g2_buf_1 cells.
 
-``signoff run signoff/core.toml`` in ``make -j2 check`` of 2026-12-21 on commit b379604 passed every
-check: DRC with no violation, LVS with 119 devices and 14 ports matched, the merged extraction accepted,
-and the fault caught by LVS. The phase margin of the extracted core (merged extraction, the other blocks as
-schematics), in degrees, from that run:
+On the drawing with the MIM compensation, ``signoff run signoff/core.toml --only drc,lvs`` found no DRC
+violation and matched 124 devices and 14 ports. Every ``signoff sim`` run of the channel accepted the
+merged extraction, and the layout fault, applied to a copy, failed LVS on the open in the Rf string.
+The phase margin of the extracted core (merged extraction, the other blocks as schematics), in degrees,
+from ``signoff sim signoff/core.toml core_loop --corner tt,ss_cold,ff_hot --at cdet=20p,120p``:
 
 .. list-table::
    :header-rows: 1
@@ -127,27 +134,27 @@ schematics), in degrees, from that run:
    * - tt
      - 20 pF
      - 73.0
-     - 90.2
+     - 89.5
    * - tt
      - 120 pF
      - 91.6
-     - 87.3
+     - 87.0
    * - ss_cold
      - 20 pF
      - 71.5
-     - 87.5
+     - 89.0
    * - ss_cold
      - 120 pF
      - 90.8
-     - 87.4
+     - 88.3
    * - ff_hot
      - 20 pF
      - 74.9
-     - 91.3
+     - 87.4
    * - ff_hot
      - 120 pF
      - 93.4
-     - 87.4
+     - 86.1
 
 Wiring capacitance
 ------------------
@@ -156,7 +163,7 @@ The total extracted capacitance of each net in the merged netlist, in fF, is lis
 ``tclsh layout/wiring.tcl build/layout/core_merged.spice`` after ``make extracted``. The first floorplan
 is the earlier drawing of this script, with the compensation capacitor of the previous schematic on FC
 and full-length metal2 on every transistor column. The present figures are of the drawing with the 1.2 um
-sink, whose longer fingers add about 30 fF to fold.
+sink, whose longer fingers add about 30 fF to fold, and the MIM compensation.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +191,7 @@ sink, whose longer fingers add about 30 fF to fold.
      - 186
    * - cadd
      - (not drawn)
-     - 1777
+     - 225
    * - FB to cfgroup
      - 33
      - 12
@@ -197,6 +204,9 @@ adds to Cf in physics mode. About 100 fF is the area and fringe capacitance of t
 of the 20 Cf units, which no floorplan removes. The stray capacitance across the test-mode Cf (FB to
 cfgroup and fc) is 20 fF, about half of it in the Cf switch and most of the rest along the FB line of
 the test-mode unit, which runs beside a Cf column in the array.
+
+Of the 225 fF on cadd, 95 fF is to AVSS. The gate compensation had 1777 fF on cadd, 1710 fF of it to
+AVSS, which read each mV of AVDD as about 1.7 fC in physics mode.
 
 Channel on the extracted core
 -----------------------------

@@ -168,11 +168,6 @@ for {set row 1} {$row <= 2} {incr row} {
     set mosfet(xincasc$row) {pmos 10 0.45 100 fold pcin inputdrain}
 }
 
-# the physics input capacitance, 90 gates of 10 by 10 um in nine devices
-for {set unit 1} {$unit <= 9} {incr unit} {
-    set mosfet(xcadd$unit) {nmos 10 10 10 AVSS cadd AVSS}
-}
-
 # nets that carry the bias and signal currents get wide straps and one stub every ten columns
 set wide_nets {AVDD AVSS inputdrain fold sinksrc drv load}
 
@@ -595,9 +590,9 @@ proc draw_array {x y down} {
     return [expr {$y + 7 * $array_pitch - ($array_pitch - 19.4)}]
 }
 
-# floorplan: trunks at the left, then from the bottom the bias rows, the capacitor array, the resistors,
-# the signal transistor rows and the input block, each with its own channel of tracks. The rows on FC
-# and cfgroup follow each other, so their trunks stay short.
+# floorplan: trunks at the left, then from the bottom the physics input capacitance, the bias rows, the
+# capacitor array, the resistors, the signal transistor rows and the input block, each with its own channel
+# of tracks. The rows on FC and cfgroup follow each other, so their trunks stay short.
 
 cellname create core
 load core
@@ -613,29 +608,38 @@ proc transistor_rows {rows} {
     }
 }
 
+# capacitors in rows: top net, bottom net, side
+proc capacitor_rows {rows} {
+    global y row_x
+    foreach {channel caps} $rows {
+        set nets {}
+        set height 0.0
+        foreach {top_net bottom_net side} $caps {
+            lappend nets $top_net $bottom_net
+            set height [expr {max($height, $side + 1.2)}]
+        }
+        set y [allocate $channel $nets $y]
+        set x $row_x
+        foreach {top_net bottom_net side} $caps {
+            set x [expr {[draw_cap $top_net $bottom_net $side $x [expr {$y + 3.5}] $channel] + 4.0}]
+        }
+        set y [expr {$y + 3.5 + $height + 4.0}]
+    }
+}
+
+# the physics input capacitance, top plates on cadd
+capacitor_rows {
+    cadd1 {cadd AVDD 66.4 cadd AVDD 66.4 cadd AVDD 66.4}
+    cadd2 {cadd AVDD 66.4 cadd AVDD 66.4 cadd AVDD 66.4}
+}
+
 transistor_rows {
-    cadd1 {xcadd1 xcadd2} cadd2 {xcadd3 xcadd4} cadd3 {xcadd5 xcadd6} cadd4 {xcadd7 xcadd8} cadd5 xcadd9
     nmos_small {xref xrefp xrefc xrefi xsinkref xncasc xbysink xoffref xoffsink xoffncasc}
 }
 
-# single capacitors: top net, bottom net, side
-set cap_rows {
+capacitor_rows {
     caps1 {ncasc AVSS 51.6 pgate AVDD 40.0 pcasc AVDD 40.0}
     caps2 {nsink AVSS 57.7 pcin AVDD 57.7}
-}
-foreach {channel caps} $cap_rows {
-    set nets {}
-    set height 0.0
-    foreach {top_net bottom_net side} $caps {
-        lappend nets $top_net $bottom_net
-        set height [expr {max($height, $side + 1.2)}]
-    }
-    set y [allocate $channel $nets $y]
-    set x $row_x
-    foreach {top_net bottom_net side} $caps {
-        set x [expr {[draw_cap $top_net $bottom_net $side $x [expr {$y + 3.5}] $channel] + 4.0}]
-    }
-    set y [expr {$y + 3.5 + $height + 4.0}]
 }
 
 set y [allocate array {AVSS fc drv cfgroup PZ FB} $y]

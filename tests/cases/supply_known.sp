@@ -3,10 +3,12 @@
 * by |0.5 - 1.5 j6.2832/(1 + j6.2832)| = 0.99069 mV per mV. Against 0.133559 mV/fC in physics mode and 2.67117 mV/fC
 * in test mode that is -7.4817 and -0.37409 fC per mV for the step, and 7.4176 and 0.37088 fC per mV at 1 MHz.
 * expect charge_step_physics_fc_per_mv -7.4817 0.04
+* expect charge_step_physics_abs_fc_per_mv 7.4817 0.04
 * expect baseline_step_physics_mv_per_mv 0.5 0.002
 * expect charge_1mhz_physics_fc_per_mv 7.4176 0.04
 * expect baseline_1mhz_physics_mv_per_mv 0.99069 0.002
 * expect charge_step_test_fc_per_mv -0.37409 0.002
+* expect charge_step_test_abs_fc_per_mv 0.37409 0.002
 * expect baseline_step_test_mv_per_mv 0.5 0.002
 * expect charge_1mhz_test_fc_per_mv 0.37088 0.002
 * expect baseline_1mhz_test_mv_per_mv 0.99069 0.002
