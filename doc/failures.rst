@@ -204,11 +204,19 @@ A pmos gate with source, drain and well at AVDD would need a third of the area, 
 VSG, on the knee of its C(V). At tt a 10 by 10 um gate of the kit's model gave 216 fF at a VSG of 0.6 V and
 377 fF at 0.8 V, so that capacitance would follow the input's VSG over corners and crossings.
 
-What is left in physics mode comes from the OUT baseline, which follows AVDD by 0.83 mV per mV (PZ and
+What is left in physics mode came from the OUT baseline, which follows AVDD by 0.83 mV per mV (PZ and
 VREF by 0.87, SOUT by 0.83, 19 us after the step). At 133 mV/pC that reads as 6.2 fC per mV, and the
-figures are the same at 1 MHz. The baseline follows VREF and the core's PZ, which track each other, so the
-core cannot take it out. The supply rows of 2 fC per mV therefore hold in test mode and stand open in
-physics mode.
+figures are the same at 1 MHz. The baseline follows VREF and the core's PZ, which track each other, so that
+no DC current flows in Rpz and Ri. An OUT baseline held against AVSS instead would need VREF and DRV to
+leave AVDD, and their difference over the supply range would then reach SOUT through Rs/(Rpz + Ri).
+
+The supply bench's charge figures were the OUT deviation over the gain per fC, so they counted this baseline
+as charge. They now read the charge across Cf, from FC to IN, against a known charge, which is what a
+capacitance on IN returned elsewhere makes. The baseline is printed apart in mV per mV, and OUT's whole
+deviation as out_step and out_1mhz. At tt on the extracted core the input charge is -1.39 fC per mV for the
+step and 1.19 fC per mV at 1 MHz in physics mode, and -0.34 and 0.23 fC per mV in test mode, within the
+supply rows' 2 fC per mV; OUT's whole deviation is 6.66 and 6.44 fC per mV in physics mode, 0.40 and 0.40 in
+test mode (supply bench, run of 2026-12-21).
 
 Operating point lost after small changes
 ----------------------------------------

@@ -4,12 +4,17 @@
 * with 250 ns), times 20 in test mode and 2 at high gain,
 * gain(t) = 1 - 0.5 * exp(-t/standin_gain_tau), t counted from ENABLE rising. OUT moves with AVDD by standin_supply
 * times its offset from vdd and standin_supply_fast times AVDD differentiated with 1 us. AVDD draws 5 mA awake and
-* standin_sleep asleep, 10 % more at high gain and 20 % more in test mode.
+* standin_sleep asleep, 10 % more at high gain and 20 % more in test mode. FC, in the core, lies 0.1 V per pC of
+* the charge below IN (standin_fc_gain), and standin_return on IN returns to a node at standin_return_gain times
+* AVDD.
 .param standin_scale=1 standin_loop=1 standin_bend=0 standin_tail=0 standin_baseline_tau=0.6u standin_gain_tau=0.2u
 .param standin_devices=1 standin_supply=0 standin_supply_fast=0 standin_sleep=2u
+.param standin_return=1a standin_return_gain=0 standin_fc_gain=0.1
 .subckt arbpulse IN OUT AVDD AVSS DVDD ENABLE PRECHARGE RESET MODE GAIN
 vsense IN ground 0
 bground ground AVDD v = -0.7
+creturn IN return {standin_return}
+ereturn return 0 AVDD 0 {standin_return_gain}
 bcharge 0 charge i=i(vsense) - 10n
 ccharge charge 0 1p
 gcharge charge 0 charge 0 1e-15
@@ -35,7 +40,7 @@ bout OUT 0 v = 1.2 + 0.1*(1 - v(baseline_state)) + (1 - 0.5*(1 - v(gain_state)))
 + + standin_supply*(v(AVDD) - vdd) + standin_supply_fast*v(supply_fast)
 bsupply AVDD AVSS i = (standin_sleep + (5m - standin_sleep)*(v(ENABLE) > v(DVDD)/2 ? 1 : 0))*(1 + 0.1*v(GAIN)/v(DVDD) + 0.2*(1 - v(MODE)/v(DVDD)))
 .if (standin_devices > 0)
-xchannel AVSS standin_channel
+xchannel AVSS IN charge standin_channel
 .endif
 .ends arbpulse
 
@@ -49,10 +54,11 @@ nr1 a bulk b thermal standin_rppd l=25u w=1u
 .subckt standin_capacitor a b value=0.5p
 c1 a b {value}
 .ends standin_capacitor
-.subckt standin_channel AVSS
-xcore AVSS standin_core
+.subckt standin_channel AVSS IN CHARGE
+xcore AVSS IN CHARGE standin_core
 .ends standin_channel
-.subckt standin_core AVSS
+.subckt standin_core AVSS IN CHARGE
+bfc fc 0 v = v(IN) - standin_fc_gain*v(CHARGE)
 rplate plate AVSS 1k
 xrpz AVSS AVSS AVSS standin_resistor
 xrf1 AVSS rf1 AVSS standin_resistor
