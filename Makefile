@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all sequencer model train flow layout extracted plots test pulse supply block_power crossings signoff check clean
+.PHONY: all sequencer model train flow layout extracted plots test pulse supply block_power noise_summary crossings signoff check clean
 
 all: sequencer model
 
@@ -118,6 +118,10 @@ train: all layout extracted
 # the channel's sensitivity to AVDD at typical, for the datasheet
 supply: all
 	signoff sim signoff/arbpulse.toml supply --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/supply
+
+# each block's share of the output noise power and the ENC at typical, both gains, outside CI
+noise_summary: all layout extracted
+	signoff sim signoff/arbpulse.toml noise_summary --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/noise_summary
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc
