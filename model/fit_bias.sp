@@ -7,13 +7,17 @@ vlogic dvdd 0 {dvdd}
 ven en 0 pulse(0 {vdd} 100n 1n 1n 10u 20u)
 ven_b en_b 0 pulse({vdd} 0 100n 1n 1n 10u 20u)
 
+* reset closed throughout, as in a wake-up, so the filters stay bypassed
+vrst rst 0 {vdd}
+vrst_b rst_b 0 0
+
 * the blocks' reference diodes sit near 1 V, where the cascoded outputs barely move
 vcore ibcore 0 1
 vshaper ibshaper 0 1
 vbuffer ibbuffer 0 1
 cvref vref 0 60f
 
-xbias en en_b vref ibcore ibshaper ibbuffer avdd 0 bias
+xbias en en_b rst rst_b vref ibcore ibshaper ibbuffer avdd 0 bias
 
 .control
 tran 0.5n 1.5u 0 0.5n

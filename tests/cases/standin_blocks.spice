@@ -9,7 +9,7 @@ ihigh AVDD AVSS 20u
 ilow DVDD AVSS 2u
 .ends levelshift
 
-.subckt bias EN EN_B VREF IBCORE IBSHAPER IBBUFFER AVDD AVSS
+.subckt bias EN EN_B RST RST_B VREF IBCORE IBSHAPER IBBUFFER AVDD AVSS
 isupply AVDD AVSS 0.4m
 rvref VREF AVSS 1meg
 rcore IBCORE AVSS 1meg
