@@ -220,6 +220,66 @@ the shaper amplifier and the followers all sat after the only integrating pole, 
 over the amplifier's full bandwidth. The RC of a CR-RC shaper must come last, so it was moved behind the
 shaper amplifier.
 
+Bias noise at the output
+------------------------
+
+The first noise budget left out the bias. The noise summary bench (``make noise_summary``: tt, extracted
+core, 100 pF pad, test mode) sums ngspice's integrated output noise of every source by block. On the design
+of commit 5bdae74 the bias block made half of the output noise power at low gain. Its constant-gm core
+reached OUT through every copy: IBCORE into the core's follower sink, IBSHAPER into the shaper's offset
+sources on SUM, IBBUFFER, and the sinks of the VREF replica. The mirror gates and the gate of the VREF
+sinks are now filtered at about 33 kHz (2.4 MOhm of rhigh and 2 pF), each filter bypassed while RST is high.
+Shares of the output noise power in percent, and the ENC:
+
+=================== ========== =========== ========= ==========
+Block               Before low Before high After low After high
+=================== ========== =========== ========= ==========
+input transistor    31.57      41.18       59.30     66.92
+rest of the core    11.02      14.51       20.71     23.60
+bias                49.94      40.47       6.03      3.28
+shaper              4.45       2.78        8.33      4.50
+buffer              2.95       0.98        5.52      1.58
+level shifters      0.003      0.0003      0.005     0.0005
+fixture             0.058      0.076       0.109     0.124
+ENC (fC)            0.463      0.401       0.338     0.315
+=================== ========== =========== ========= ==========
+
+Of the bias's remaining 6 % at low gain, the output mirrors' own noise makes 2.2 %, the two filter resistors
+1.6 %, the flicker noise of the constant-gm core below the filter corner 1.1 % and the VREF replica and
+follower 1 %. The noise bench now gives 0.29 to 0.37 fC over the three corners and temperatures, the worst at
+ss_cold and 85 C.
+
+With the filter capacitors hung on pbias and nbias through their bypass switches, the constant-gm core's
+loop took over 1 us to settle at ss_cold, and the filtered nodes were still 70 to 90 mV from their level 0.475
+us after ENABLE. Each filter is therefore charged from a copy of one branch of the core, at four times its
+current, whose node sits at pbias or nbias and lies outside the core's loop. The bias outputs then come
+within 1 % in 247 ns at ss_cold (startup bench), against 188 ns without the filters.
+
+The release of RESET must move a filtered node by well under 0.3 mV, because the mirrors and VREF lie
+outside every loop and the step would decay with the filter's 5 us. The level shifter's RST_B rises before
+its RST falls. The p-side switch opens on RST_B and its half-size dummy closes on RST afterwards, which
+leaves under 0.06 mV. The n-side switch opens on RST, and a dummy on RST_B closed while the switch was still
+on and left 0.5 to 0.9 mV. The n-side dummy is driven by its own late copy of RST_B, an inverter whose weak
+pull-up switches when RST is near 1 V, and sized to 0.6 um, where the step crossed zero at ss_cold and
+ff_hot. The bias release bench (``benches/bias_release.sp``) opens RESET 0.475 us after ENABLE:
+
+======= ============== ============== ================== ==================
+Corner  p-side step    n-side step    p-side after       n-side after
+======= ============== ============== ================== ==================
+tt      0.022 mV       0.058 mV       0.042 mV           0.056 mV
+ss_cold 0.046 mV       -0.043 mV      -0.013 mV          0.068 mV
+ff_hot  0.058 mV       0.073 mV       0.068 mV           0.072 mV
+======= ============== ============== ================== ==================
+
+The last two columns give each filtered node against its driver 100 to 150 ns after the release, which is
+what the filter then carries for its 5 us. Over ten mismatch samples at tt the steps stayed between -0.03 and
+0.12 mV.
+
+Two traps were met in the summary's measure. The r3_cmc resistor's value depends on its body voltage, by
+about 1 % at 2 V, so the test's stand-in resistors have their body on their own terminal. ngspice writes
+``print all > FILE`` under the literal file name, with no variable substituted, and each noise analysis
+makes two new plots, so the bench writes from the current plot under a fixed name for each gain.
+
 Shaper phase margin with a resistive feedback
 ---------------------------------------------
 
