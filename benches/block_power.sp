@@ -5,7 +5,7 @@
 
 * The channel top of ip/arbpulse.spice, with an ammeter in the AVDD branch of each block and in the DVDD
 * branch of the level shifters. The loops are closed at their port pairs as in the channel.
-.subckt arbpulse_metered IN OUT AVDD AVSS DVDD ENABLE PRECHARGE RESET MODE GAIN
+.subckt arbpulse_metered IN OUT AVDD AVSS DVDD ENABLE PRECHARGE RESET HOLD MODE GAIN
 vbias_avdd AVDD bias_avdd 0
 vcore_avdd AVDD core_avdd 0
 vshaper_avdd AVDD shaper_avdd 0
@@ -16,12 +16,13 @@ vshift_dvdd DVDD shift_dvdd 0
 xshift_enable ENABLE en en_b shift_dvdd shift_avdd AVSS levelshift
 xshift_precharge PRECHARGE pre pre_b shift_dvdd shift_avdd AVSS levelshift
 xshift_reset RESET rst rst_b shift_dvdd shift_avdd AVSS levelshift
+xshift_hold HOLD held held_b shift_dvdd shift_avdd AVSS levelshift
 xshift_mode MODE physics physics_b shift_dvdd shift_avdd AVSS levelshift
 xshift_gain GAIN high_gain high_gain_b shift_dvdd shift_avdd AVSS levelshift
 
 xbias en en_b vref ibcore ibshaper ibbuffer bias_avdd AVSS bias
-xcore IN IN pz core_avdd AVSS ibcore en en_b pre pre_b rst rst_b physics physics_b core
-xshaper pz SUM SUM sout vref shaper_avdd AVSS ibshaper en en_b rst rst_b high_gain high_gain_b shaper
+xcore IN IN pz core_avdd AVSS ibcore en en_b pre pre_b rst rst_b physics physics_b held held_b core
+xshaper pz SUM SUM sout vref shaper_avdd AVSS ibshaper en en_b rst rst_b high_gain high_gain_b held held_b shaper
 xbuffer sout OUT OUT buffer_avdd AVSS ibbuffer en en_b buffer
 
 xwire_pz pz AVSS cparasitic c=40f
@@ -36,6 +37,8 @@ xwire_rst rst AVSS cparasitic c=100f
 xwire_rst_b rst_b AVSS cparasitic c=100f
 xwire_pre pre AVSS cparasitic c=40f
 xwire_pre_b pre_b AVSS cparasitic c=40f
+xwire_held held AVSS cparasitic c=40f
+xwire_held_b held_b AVSS cparasitic c=40f
 xwire_physics physics AVSS cparasitic c=40f
 xwire_physics_b physics_b AVSS cparasitic c=40f
 xwire_high_gain high_gain AVSS cparasitic c=40f
@@ -49,7 +52,7 @@ vreset reset_in 0 {dvdd}
 vmode mode_in 0 {dvdd}
 vgain gain_in 0 0
 
-xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse_metered
+xdut in out avdd 0 dvdd enable precharge reset reset mode gain arbpulse_metered
 
 .include awake.spice
 

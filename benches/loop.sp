@@ -16,7 +16,7 @@ vreset reset_in 0 {dvdd}
 vmode mode_in 0 0
 vgain gain_in 0 0
 
-xdut in fb vg sum out fbk avdd 0 dvdd enable precharge reset mode gain arbpulse_open
+xdut in fb vg sum out fbk avdd 0 dvdd enable precharge reset reset mode gain arbpulse_open
 
 * Tian's probes, amplifier side first
 vprobe_core in fb dc 0 ac 0

@@ -26,7 +26,7 @@ cshot shot 0 1
 btemperature temperature 0 v=temper
 rtemperature temperature 0 1meg
 
-xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse
+xdut in out avdd 0 dvdd enable precharge reset reset mode gain arbpulse
 
 .control
 op

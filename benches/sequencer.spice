@@ -15,6 +15,6 @@ cwake wake 0 50f
 .model logic_out dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
 asense [clock rst_n wake] [clock_logic rst_n_logic wake_logic] logic_in
-asequencer [clock_logic rst_n_logic wake_logic] [enable_logic precharge_logic reset_logic ready_logic] sequencer
-aoutputs [enable_logic precharge_logic reset_logic ready_logic] [enable_in precharge_in reset_in ready] logic_out
+asequencer [clock_logic rst_n_logic wake_logic] [enable_logic precharge_logic reset_logic hold_logic ready_logic] sequencer
+aoutputs [enable_logic precharge_logic reset_logic hold_logic ready_logic] [enable_in precharge_in reset_in hold_in ready] logic_out
 rready ready 0 1meg

@@ -13,27 +13,27 @@ ileak 0 in 10n
 
 * A free-running clock, rising at 0.5 ns + k 25 ns. Every WAKE edge lies midway between two rising edges.
 *   wake 1, physics: 0.2105 to 10.2105 us, the settled reference
-*   wake 2, physics: 11.2105 us, dropped at 13.0105 us, between RESET and READY
+*   wake 2, physics: 11.2105 us, dropped at 12.0105 us, between HOLD and READY
 *   wake 3, physics: 13.5105 to 19.5105 us
 *   wake 4, test:    20.5105 to 30.5105 us, the settled reference of test mode
 vclock clock_source 0 pulse(0 {dvdd} 0 1n 1n 11.5n 25n)
 vwake wake_source 0 pwl(0 0 210n 0 211n {dvdd} 10210n {dvdd} 10211n 0
-+ 11210n 0 11211n {dvdd} 13010n {dvdd} 13011n 0
++ 11210n 0 11211n {dvdd} 12010n {dvdd} 12011n 0
 + 13510n 0 13511n {dvdd} 19510n {dvdd} 19511n 0
 + 20510n 0 20511n {dvdd} 30510n {dvdd} 30511n 0)
 vmode mode 0 pwl(0 {dvdd} 20u {dvdd} 20.001u 0)
 
 * charges of 10 ns, 49.5 ns after each expected READY, and long after it in the reference wakes
-iready1 0 in pulse(0 {physics_charge/10n} 2650n 1n 1n 9n 1)
+iready1 0 in pulse(0 {physics_charge/10n} 1250n 1n 1n 9n 1)
 isettled1 0 in pulse(0 {physics_charge/10n} 8000n 1n 1n 9n 1)
-iready3 0 in pulse(0 {physics_charge/10n} 15950n 1n 1n 9n 1)
-iready4 0 in pulse(0 {test_charge/10n} 22950n 1n 1n 9n 1)
+iready3 0 in pulse(0 {physics_charge/10n} 14550n 1n 1n 9n 1)
+iready4 0 in pulse(0 {test_charge/10n} 21550n 1n 1n 9n 1)
 isettled4 0 in pulse(0 {test_charge/10n} 28300n 1n 1n 9n 1)
 
 xchannel in out avdd 0 enable_in reset_in mode gain channel
 
 .control
-save v(clock) v(wake) v(enable_in) v(precharge_in) v(reset_in) v(ready) v(out) v(dvdd)
+save v(clock) v(wake) v(enable_in) v(precharge_in) v(reset_in) v(hold_in) v(ready) v(out) v(dvdd)
 tran 0.5n 30.8u 0 2n
 
 * logic levels as fractions of DVDD, crossings at one half
@@ -43,6 +43,7 @@ let wake = v(wake)/logic
 let enable = v(enable_in)/logic
 let precharge = v(precharge_in)/logic
 let reset = v(reset_in)/logic
+let hold = v(hold_in)/logic
 let ready = v(ready)/logic
 let period = 25n
 let failures = 0
@@ -89,8 +90,9 @@ let worst = 1
 meas tran enable_high max enable from=60n to=200n
 meas tran precharge_low min precharge from=60n to=200n
 meas tran reset_low min reset from=60n to=200n
+meas tran hold_low min hold from=60n to=200n
 meas tran ready_high max ready from=60n to=200n
-let worst = max(max(enable_high, 1 - precharge_low), max(1 - reset_low, ready_high))
+let worst = max(max(enable_high, 1 - precharge_low), max(max(1 - reset_low, 1 - hold_low), ready_high))
 let checks = checks + 1
 if worst > 0.1
   let failures = failures + 1
@@ -103,7 +105,7 @@ foreach cycle 1 2 3 4
   if $cycle = 1
     let from = 200n
     let to = 10200n
-    let charge_time = 2650n
+    let charge_time = 1250n
   end
   if $cycle = 2
     let from = 11200n
@@ -112,12 +114,12 @@ foreach cycle 1 2 3 4
   if $cycle = 3
     let from = 13500n
     let to = 19500n
-    let charge_time = 15950n
+    let charge_time = 14550n
   end
   if $cycle = 4
     let from = 20500n
     let to = 30500n
-    let charge_time = 22950n
+    let charge_time = 21550n
   end
 
   * Clocks are counted from the first rising edge after the wake request, which is clock 1. The bridges
@@ -129,30 +131,39 @@ foreach cycle 1 2 3 4
   let enable_time = -1
   let precharge_time = -1
   let reset_time = -1
+  let hold_time = -1
   meas tran enable_time when enable=0.5 rise=1 from=$&wake_time to=$&to
   meas tran precharge_time when precharge=0.5 fall=1 from=$&wake_time to=$&to
   meas tran reset_time when reset=0.5 fall=1 from=$&wake_time to=$&to
+  meas tran hold_time when hold=0.5 fall=1 from=$&wake_time to=$&to
   let enable_clocks = 1 + (enable_time - first_clock)/period
   let precharge_clocks = 1 + (precharge_time - first_clock)/period
   let reset_clocks = 1 + (reset_time - first_clock)/period
-  let checks = checks + 3
+  let hold_clocks = 1 + (hold_time - first_clock)/period
+  let checks = checks + 4
   if enable_clocks < 1 or enable_clocks > 1.2
     let failures = failures + 1
     echo "check enable_clocks_$cycle $&enable_clocks fail: expected 1"
   else
     echo "check enable_clocks_$cycle $&enable_clocks pass"
   end
-  if precharge_clocks < 24 or precharge_clocks > 24.2
+  if precharge_clocks < 16 or precharge_clocks > 16.2
     let failures = failures + 1
-    echo "check precharge_clocks_$cycle $&precharge_clocks fail: expected 24"
+    echo "check precharge_clocks_$cycle $&precharge_clocks fail: expected 16"
   else
     echo "check precharge_clocks_$cycle $&precharge_clocks pass"
   end
-  if reset_clocks < 48 or reset_clocks > 48.2
+  if reset_clocks < 20 or reset_clocks > 20.2
     let failures = failures + 1
-    echo "check reset_clocks_$cycle $&reset_clocks fail: expected 48"
+    echo "check reset_clocks_$cycle $&reset_clocks fail: expected 20"
   else
     echo "check reset_clocks_$cycle $&reset_clocks pass"
+  end
+  if hold_clocks < 28 or hold_clocks > 28.2
+    let failures = failures + 1
+    echo "check hold_clocks_$cycle $&hold_clocks fail: expected 28"
+  else
+    echo "check hold_clocks_$cycle $&hold_clocks pass"
   end
 
   if $cycle = 2
@@ -171,13 +182,16 @@ foreach cycle 1 2 3 4
     let enable_fall = 1
     let precharge_rise = 1
     let reset_rise = 1
+    let hold_rise = 1
     meas tran enable_fall when enable=0.5 fall=1 from=$&drop_time to=$&to
     meas tran precharge_rise when precharge=0.5 rise=1 from=$&drop_time to=$&to
     meas tran reset_rise when reset=0.5 rise=1 from=$&drop_time to=$&to
+    meas tran hold_rise when hold=0.5 rise=1 from=$&drop_time to=$&to
     let enable_fall_ns = (enable_fall - drop_time)*1e9
     let precharge_rise_ns = (precharge_rise - drop_time)*1e9
     let reset_rise_ns = (reset_rise - drop_time)*1e9
-    let checks = checks + 3
+    let hold_rise_ns = (hold_rise - drop_time)*1e9
+    let checks = checks + 4
     if enable_fall_ns > 27 or enable_fall_ns < 0
       let failures = failures + 1
       echo "check enable_drop_ns $&enable_fall_ns fail: expected within a clock"
@@ -196,14 +210,22 @@ foreach cycle 1 2 3 4
     else
       echo "check reset_drop_ns $&reset_rise_ns pass"
     end
+    if hold_rise_ns > 27 or hold_rise_ns < 0
+      let failures = failures + 1
+      echo "check hold_drop_ns $&hold_rise_ns fail: expected within a clock"
+    else
+      echo "check hold_drop_ns $&hold_rise_ns pass"
+    end
     let asleep_from = drop_time + 30n
     let enable_high = 1
     let precharge_low = 0
     let reset_low = 0
+    let hold_low = 0
     meas tran enable_high max enable from=$&asleep_from to=$&to
     meas tran precharge_low min precharge from=$&asleep_from to=$&to
     meas tran reset_low min reset from=$&asleep_from to=$&to
-    let worst = max(enable_high, max(1 - precharge_low, 1 - reset_low))
+    meas tran hold_low min hold from=$&asleep_from to=$&to
+    let worst = max(max(enable_high, 1 - hold_low), max(1 - precharge_low, 1 - reset_low))
     let checks = checks + 1
     if worst > 0.1
       let failures = failures + 1
@@ -216,9 +238,9 @@ foreach cycle 1 2 3 4
     meas tran ready_time when ready=0.5 rise=1 from=$&wake_time to=$&to
     let ready_clocks = 1 + (ready_time - first_clock)/period
     let checks = checks + 1
-    if ready_clocks < 96 or ready_clocks > 96.2
+    if ready_clocks < 40 or ready_clocks > 40.2
       let failures = failures + 1
-      echo "check ready_clocks_$cycle $&ready_clocks fail: expected 96"
+      echo "check ready_clocks_$cycle $&ready_clocks fail: expected 40"
     else
       echo "check ready_clocks_$cycle $&ready_clocks pass"
     end

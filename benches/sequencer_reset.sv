@@ -8,6 +8,7 @@ module sequencer_reset;
     logic enable;
     logic precharge;
     logic reset;
+    logic hold;
     logic ready;
 
     int unknown_outputs = 0;
@@ -16,18 +17,18 @@ module sequencer_reset;
     wake_sequencer dut (.*);
 
     task automatic check(input string where);
-        logic [3:0] outputs;
+        logic [4:0] outputs;
         int unknown;
-        outputs = {enable, precharge, reset, ready};
+        outputs = {enable, precharge, reset, hold, ready};
         unknown = 0;
-        for (int bit_index = 0; bit_index < 4; bit_index++)
+        for (int bit_index = 0; bit_index < 5; bit_index++)
             if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
                 unknown++;
         unknown_outputs += unknown;
         checks++;
         if (unknown != 0)
-            $display("unknown at %0t ns, %s: enable %b precharge %b reset %b ready %b",
-                     $time, where, enable, precharge, reset, ready);
+            $display("unknown at %0t ns, %s: enable %b precharge %b reset %b hold %b ready %b",
+                     $time, where, enable, precharge, reset, hold, ready);
     endtask
 
     // RST_N is driven from time 0, because it comes from the chip's power-on reset, which is defined
@@ -68,11 +69,11 @@ module sequencer_reset;
         join_none
         repeat (4) @(posedge clk) #1 check("asleep after reset");
         wake = 1'b1;
-        repeat (100) @(posedge clk) #1 check("waking after reset");
+        repeat (44) @(posedge clk) #1 check("waking after reset");
         wake = 1'b0;
         repeat (4) @(posedge clk) #1 check("asleep again");
 
-        $display("%0d check points of 4 outputs", checks);
+        $display("%0d check points of 5 outputs", checks);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

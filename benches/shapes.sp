@@ -14,7 +14,7 @@ vgain gain_in 0 0
 * charge centred at 105.5 ns
 ifirst 0 in pulse(0 0 100n 1n 1n 9n 1)
 
-xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse
+xdut in out avdd 0 dvdd enable precharge reset reset mode gain arbpulse
 
 .include awake.spice
 

@@ -12,7 +12,7 @@ vreset reset_in 0 {dvdd}
 vmode mode_in 0 {dvdd}
 vgain gain_in 0 0
 
-xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse
+xdut in out avdd 0 dvdd enable precharge reset reset mode gain arbpulse
 
 .control
 
@@ -27,8 +27,10 @@ foreach run 0 1
   reset
 
   * the bias outputs: the currents of the three output cascodes and VREF; a reset forgets device saves
-  save v(enable) v(xdut.xchannel.vref) @n.xdut.xchannel.xbias.xmccore.nsg13_hv_pmos[ids]
+  save v(enable) v(avdd) v(xdut.xchannel.vref) @n.xdut.xchannel.xbias.xmccore.nsg13_hv_pmos[ids]
   save @n.xdut.xchannel.xbias.xmcshaper.nsg13_hv_pmos[ids] @n.xdut.xchannel.xbias.xmcbuffer.nsg13_hv_pmos[ids]
+  save v(xdut.xchannel.xcore.pcin) v(xdut.xchannel.xcore.nsink) v(xdut.xchannel.xcore.ncasc)
+  save v(xdut.xchannel.xcore.pgate) v(xdut.xchannel.xcore.pcasc)
   tran 1n 3u 0 2n
   if $run = 0
     meas tran start_time when v(enable)=0.5 rise=1
@@ -41,11 +43,23 @@ foreach run 0 1
   let core_current = @n.xdut.xchannel.xbias.xmccore.nsg13_hv_pmos[ids]
   let shaper_current = @n.xdut.xchannel.xbias.xmcshaper.nsg13_hv_pmos[ids]
   let buffer_current = @n.xdut.xchannel.xbias.xmcbuffer.nsg13_hv_pmos[ids]
+
+  * the core's own bias gates, each against its source rail
+  let input_cascode_gate = v(avdd) - v(xdut.xchannel.xcore.pcin)
+  let sink_gate = v(xdut.xchannel.xcore.nsink)
+  let fold_cascode_gate = v(xdut.xchannel.xcore.ncasc)
+  let load_gate = v(avdd) - v(xdut.xchannel.xcore.pgate)
+  let load_cascode_gate = v(avdd) - v(xdut.xchannel.xcore.pcasc)
+
   let latest = 0
-  foreach output vref_level core_current shaper_current buffer_current
+  foreach output vref_level core_current shaper_current buffer_current input_cascode_gate sink_gate fold_cascode_gate load_gate load_cascode_gate
     meas tran settled avg $output from=2.8u to=3u
     let error = abs($output/settled - 1)
+    let inside = -1
     meas tran inside when error=0.01 cross=last from=$start_time to=3u
+    if inside < 0
+      echo "Error: $output never came within 1 % of its settled value"
+    end
     if inside > latest
       let latest = inside
     end

@@ -7,52 +7,90 @@
 .param physics_probe=1p test_probe=50f
 
 * Icarus keeps its time across a reset, so every wake is one cycle of a single transient. Each mode has a
-* baseline cycle awake for 21 us, whose first 4.5 us are the reference for the probes and whose end gives
-* the settled baseline and gain, then two probe cycles awake for 4.5 us. Every sleep lasts 3.5 us.
-*   physics: baseline 0.11 us, odd probes 24.61 us, even probes 32.61 us
-*   test:    baseline 40.61 us, odd probes 65.11 us, even probes 73.11 us
-vwake wake_source 0 pwl(0 0 0.11u 0 0.111u {dvdd} 21.11u {dvdd} 21.111u 0
-+ 24.61u 0 24.611u {dvdd} 29.11u {dvdd} 29.111u 0 32.61u 0 32.611u {dvdd} 37.11u {dvdd} 37.111u 0
-+ 40.61u 0 40.611u {dvdd} 61.61u {dvdd} 61.611u 0 65.11u 0 65.111u {dvdd} 69.61u {dvdd} 69.611u 0
-+ 73.11u 0 73.111u {dvdd} 77.61u {dvdd} 77.611u 0)
-vmode mode_in 0 pwl(0 {dvdd} 38.5u {dvdd} 38.51u 0)
+* baseline cycle awake for 10 us, whose first 1.7 us are the reference for the probes and whose end gives
+* the settled baseline and gain, then ten probe cycles awake for 1.7 us, 3.05 us apart.
+*   physics: baseline 0.11 us, probe cycles from 12.11 us
+*   test:    baseline 42.61 us, probe cycles from 54.61 us
+vwake wake_source 0 pwl(0 0 0.11u 0 0.111u {dvdd} 10.11u {dvdd} 10.111u 0 12.11u 0 12.111u {dvdd} 13.81u
++ {dvdd} 13.811u 0 15.16u 0 15.161u {dvdd} 16.86u {dvdd} 16.861u 0 18.21u 0 18.211u {dvdd} 19.91u {dvdd}
++ 19.911u 0 21.26u 0 21.261u {dvdd} 22.96u {dvdd} 22.961u 0 24.31u 0 24.311u {dvdd} 26.01u {dvdd} 26.011u 0
++ 27.36u 0 27.361u {dvdd} 29.06u {dvdd} 29.061u 0 30.41u 0 30.411u {dvdd} 32.11u {dvdd} 32.111u 0 33.46u 0
++ 33.461u {dvdd} 35.16u {dvdd} 35.161u 0 36.51u 0 36.511u {dvdd} 38.21u {dvdd} 38.211u 0 39.56u 0 39.561u
++ {dvdd} 41.26u {dvdd} 41.261u 0 42.61u 0 42.611u {dvdd} 52.61u {dvdd} 52.611u 0 54.61u 0 54.611u {dvdd}
++ 56.31u {dvdd} 56.311u 0 57.66u 0 57.661u {dvdd} 59.36u {dvdd} 59.361u 0 60.71u 0 60.711u {dvdd} 62.41u
++ {dvdd} 62.411u 0 63.76u 0 63.761u {dvdd} 65.46u {dvdd} 65.461u 0 66.81u 0 66.811u {dvdd} 68.51u {dvdd}
++ 68.511u 0 69.86u 0 69.861u {dvdd} 71.56u {dvdd} 71.561u 0 72.91u 0 72.911u {dvdd} 74.61u {dvdd} 74.611u 0
++ 75.96u 0 75.961u {dvdd} 77.66u {dvdd} 77.661u 0 79.01u 0 79.011u {dvdd} 80.71u {dvdd} 80.711u 0 82.06u 0
++ 82.061u {dvdd} 83.76u {dvdd} 83.761u 0)
+vmode mode_in 0 pwl(0 {dvdd} 42u {dvdd} 42.01u 0)
 vgain gain_in 0 0
 
-* clock bursts, on the grid of a free-running 40 MHz clock
-vclock_wake1 clock_source clock_wake2 pulse(0 {dvdd} 0 1n 1n 11.5n 25n 112)
-vclock_wake2 clock_wake2 clock_wake3 pulse(0 {dvdd} 24.55u 1n 1n 11.5n 25n 106)
-vclock_wake3 clock_wake3 clock_wake4 pulse(0 {dvdd} 32.55u 1n 1n 11.5n 25n 106)
-vclock_wake4 clock_wake4 clock_wake5 pulse(0 {dvdd} 40.55u 1n 1n 11.5n 25n 106)
-vclock_wake5 clock_wake5 clock_wake6 pulse(0 {dvdd} 65.05u 1n 1n 11.5n 25n 106)
-vclock_wake6 clock_wake6 clock_sleep1 pulse(0 {dvdd} 73.05u 1n 1n 11.5n 25n 106)
-vclock_sleep1 clock_sleep1 clock_sleep2 pulse(0 {dvdd} 21.05u 1n 1n 11.5n 25n 6)
-vclock_sleep2 clock_sleep2 clock_sleep3 pulse(0 {dvdd} 29.05u 1n 1n 11.5n 25n 6)
-vclock_sleep3 clock_sleep3 clock_sleep4 pulse(0 {dvdd} 37.05u 1n 1n 11.5n 25n 6)
-vclock_sleep4 clock_sleep4 clock_sleep5 pulse(0 {dvdd} 61.55u 1n 1n 11.5n 25n 6)
-vclock_sleep5 clock_sleep5 0 pulse(0 {dvdd} 69.55u 1n 1n 11.5n 25n 6)
+* clock bursts on the grid of a free-running 40 MHz clock, from one clock before each wake request up to
+* READY, and to HOLD in the probe cycles, whose READY does not reach the channel, and over two clocks after
+* each sleep request
+vclock1 clock_source clock_1 pulse(0 {dvdd} 0.1u 1n 1n 11.5n 25n 42)
+vclock2 clock_1 clock_2 pulse(0 {dvdd} 10.1u 1n 1n 11.5n 25n 3)
+vclock3 clock_2 clock_3 pulse(0 {dvdd} 12.1u 1n 1n 11.5n 25n 30)
+vclock4 clock_3 clock_4 pulse(0 {dvdd} 13.8u 1n 1n 11.5n 25n 3)
+vclock5 clock_4 clock_5 pulse(0 {dvdd} 15.15u 1n 1n 11.5n 25n 30)
+vclock6 clock_5 clock_6 pulse(0 {dvdd} 16.85u 1n 1n 11.5n 25n 3)
+vclock7 clock_6 clock_7 pulse(0 {dvdd} 18.2u 1n 1n 11.5n 25n 30)
+vclock8 clock_7 clock_8 pulse(0 {dvdd} 19.9u 1n 1n 11.5n 25n 3)
+vclock9 clock_8 clock_9 pulse(0 {dvdd} 21.25u 1n 1n 11.5n 25n 30)
+vclock10 clock_9 clock_10 pulse(0 {dvdd} 22.95u 1n 1n 11.5n 25n 3)
+vclock11 clock_10 clock_11 pulse(0 {dvdd} 24.3u 1n 1n 11.5n 25n 30)
+vclock12 clock_11 clock_12 pulse(0 {dvdd} 26u 1n 1n 11.5n 25n 3)
+vclock13 clock_12 clock_13 pulse(0 {dvdd} 27.35u 1n 1n 11.5n 25n 30)
+vclock14 clock_13 clock_14 pulse(0 {dvdd} 29.05u 1n 1n 11.5n 25n 3)
+vclock15 clock_14 clock_15 pulse(0 {dvdd} 30.4u 1n 1n 11.5n 25n 30)
+vclock16 clock_15 clock_16 pulse(0 {dvdd} 32.1u 1n 1n 11.5n 25n 3)
+vclock17 clock_16 clock_17 pulse(0 {dvdd} 33.45u 1n 1n 11.5n 25n 30)
+vclock18 clock_17 clock_18 pulse(0 {dvdd} 35.15u 1n 1n 11.5n 25n 3)
+vclock19 clock_18 clock_19 pulse(0 {dvdd} 36.5u 1n 1n 11.5n 25n 30)
+vclock20 clock_19 clock_20 pulse(0 {dvdd} 38.2u 1n 1n 11.5n 25n 3)
+vclock21 clock_20 clock_21 pulse(0 {dvdd} 39.55u 1n 1n 11.5n 25n 30)
+vclock22 clock_21 clock_22 pulse(0 {dvdd} 41.25u 1n 1n 11.5n 25n 3)
+vclock23 clock_22 clock_23 pulse(0 {dvdd} 42.6u 1n 1n 11.5n 25n 42)
+vclock24 clock_23 clock_24 pulse(0 {dvdd} 52.6u 1n 1n 11.5n 25n 3)
+vclock25 clock_24 clock_25 pulse(0 {dvdd} 54.6u 1n 1n 11.5n 25n 30)
+vclock26 clock_25 clock_26 pulse(0 {dvdd} 56.3u 1n 1n 11.5n 25n 3)
+vclock27 clock_26 clock_27 pulse(0 {dvdd} 57.65u 1n 1n 11.5n 25n 30)
+vclock28 clock_27 clock_28 pulse(0 {dvdd} 59.35u 1n 1n 11.5n 25n 3)
+vclock29 clock_28 clock_29 pulse(0 {dvdd} 60.7u 1n 1n 11.5n 25n 30)
+vclock30 clock_29 clock_30 pulse(0 {dvdd} 62.4u 1n 1n 11.5n 25n 3)
+vclock31 clock_30 clock_31 pulse(0 {dvdd} 63.75u 1n 1n 11.5n 25n 30)
+vclock32 clock_31 clock_32 pulse(0 {dvdd} 65.45u 1n 1n 11.5n 25n 3)
+vclock33 clock_32 clock_33 pulse(0 {dvdd} 66.8u 1n 1n 11.5n 25n 30)
+vclock34 clock_33 clock_34 pulse(0 {dvdd} 68.5u 1n 1n 11.5n 25n 3)
+vclock35 clock_34 clock_35 pulse(0 {dvdd} 69.85u 1n 1n 11.5n 25n 30)
+vclock36 clock_35 clock_36 pulse(0 {dvdd} 71.55u 1n 1n 11.5n 25n 3)
+vclock37 clock_36 clock_37 pulse(0 {dvdd} 72.9u 1n 1n 11.5n 25n 30)
+vclock38 clock_37 clock_38 pulse(0 {dvdd} 74.6u 1n 1n 11.5n 25n 3)
+vclock39 clock_38 clock_39 pulse(0 {dvdd} 75.95u 1n 1n 11.5n 25n 30)
+vclock40 clock_39 clock_40 pulse(0 {dvdd} 77.65u 1n 1n 11.5n 25n 3)
+vclock41 clock_40 clock_41 pulse(0 {dvdd} 79u 1n 1n 11.5n 25n 30)
+vclock42 clock_41 clock_42 pulse(0 {dvdd} 80.7u 1n 1n 11.5n 25n 3)
+vclock43 clock_42 0 pulse(0 {dvdd} 82.05u 1n 1n 11.5n 25n 30)
 
-* probe k of a probe cycle lies k * 0.25 us after its wake request, odd k in the first cycle and even k in
-* the second; each train of eight is cut off by its negative copy 4 us later
-iphysics_odd 0 in pulse(0 {physics_probe/10n} 24.86u 1n 1n 9n 0.5u)
-iphysics_odd_stop 0 in pulse(0 {-physics_probe/10n} 28.86u 1n 1n 9n 0.5u)
-iphysics_even 0 in pulse(0 {physics_probe/10n} 33.11u 1n 1n 9n 0.5u)
-iphysics_even_stop 0 in pulse(0 {-physics_probe/10n} 37.11u 1n 1n 9n 0.5u)
-itest_odd 0 in pulse(0 {test_probe/10n} 65.36u 1n 1n 9n 0.5u)
-itest_odd_stop 0 in pulse(0 {-test_probe/10n} 69.36u 1n 1n 9n 0.5u)
-itest_even 0 in pulse(0 {test_probe/10n} 73.61u 1n 1n 9n 0.5u)
-itest_even_stop 0 in pulse(0 {-test_probe/10n} 77.61u 1n 1n 9n 0.5u)
+* A probe comes every 0.5 us from 0.5 us after the first probe cycle's wake request, and the cycles are
+* 3.05 us apart, so probe k of cycle c lies 0.5 us - c 50 ns + k 0.5 us after its own request. The cycles
+* together probe every 50 ns from 0.05 us to 1.5 us, each probe 0.5 us after the one before it in its cycle.
+iphysics 0 in pulse(0 {physics_probe/10n} 12.61u 1n 1n 9n 0.5u)
+iphysics_stop 0 in pulse(0 {-physics_probe/10n} 41.11u 1n 1n 9n 0.5u)
+itest 0 in pulse(0 {test_probe/10n} 55.11u 1n 1n 9n 0.5u)
 
-* settled probes, 20.6 us after the baseline cycles' wake requests
-iphysics_settled 0 in pulse(0 {physics_probe/10n} 20.71u 1n 1n 9n 1)
-itest_settled 0 in pulse(0 {test_probe/10n} 61.21u 1n 1n 9n 1)
+* settled probes, 0.4 us before the end of the baseline cycles
+iphysics_settled 0 in pulse(0 {physics_probe/10n} 9.71u 1n 1n 9n 1)
+itest_settled 0 in pulse(0 {test_probe/10n} 52.21u 1n 1n 9n 1)
 
-xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse
+xdut in out avdd 0 dvdd enable precharge reset hold mode gain arbpulse
+xdrive_hold hold hold_in dvdd_drive 0 sg13g2_buf_1
 
 .control
 save v(out) v(ready)
 * Steps of up to 5 ns moved the probe heights by at most 0.3 % of the settled height against 2 ns
 * (tt, 120 pF), and take 0.63 times the CPU time.
-tran 1n 77.7u 0 5n
+tran 1n 83.77u 0 5n
 set tran_plot = $curplot
 linearize v(out)
 set grid_plot = $curplot
@@ -60,15 +98,23 @@ set grid_plot = $curplot
 foreach mode 0 1
   * cycles in ns, which are also indexes on the 1 ns grid
   setplot $tran_plot
-  let baseline_start = 110 + $mode*40500
+  let baseline_start = 110 + $mode*42500
   let from = baseline_start*1n
-  let to = from + 4.5u
-  let settle_from = from + 20u
-  let settle_to = from + 20.5u
+  let to = from + 1.7u
+  let settle_from = from + 9u
+  let settle_to = from + 9.5u
+  let ready_time = 0
+  let baseline_time = 0
   meas tran ready_time when v(ready)=0.5 rise=1 from=$&from to=$&to
   meas tran settled avg v(out) from=$&settle_from to=$&settle_to
   let error = abs(v(out) - settled)
   meas tran baseline_time when error=2m cross=last from=$&from to=$&settle_to
+  if ready_time < from
+    echo "Error: READY did not rise within the probe span"
+  end
+  if baseline_time < from
+    echo "Error: the baseline never left its 2 mV band"
+  end
   let ready_delay = ready_time - from
   let baseline_delay = baseline_time - from
   set ready_delay = $&ready_delay
@@ -79,14 +125,8 @@ foreach mode 0 1
   * probe responses, each against the baseline cycle
   setplot $grid_plot
   let baseline_start = $baseline_start
-  let odd_start = baseline_start + 24500
-  let even_start = baseline_start + 32500
-  let odd_stop = odd_start + 4499
-  let even_stop = even_start + 4499
-  let baseline_stop = baseline_start + 4499
-  let odd = v(out)[$&odd_start,$&odd_stop] - v(out)[$&baseline_start,$&baseline_stop]
-  let even = v(out)[$&even_start,$&even_stop] - v(out)[$&baseline_start,$&baseline_stop]
-  let settled_first = baseline_start + 20600
+  let baseline_stop = baseline_start + 1699
+  let settled_first = baseline_start + 9600
   let settled_last = settled_first + 150
   let settled_height = vecmax(v(out)[$&settled_first,$&settled_last]) - $settled
   if settled_height < 1m
@@ -94,24 +134,37 @@ foreach mode 0 1
   end
 
   * gain settled from the probe after the last one outside 2 %
-  let gain_delay = 250n
+  let latest_miss = 0
   let late_misses = 0
-  let probe = 1
-  while probe <= 16
-    let first = probe*250
-    let last = first + 150
-    if probe - 2*floor(probe/2) = 1
-      let height = vecmax(odd[$&first,$&last])
-    else
-      let height = vecmax(even[$&first,$&last])
-    end
-    if abs(height/settled_height - 1) > 0.02
-      let gain_delay = (first + 250)*1n
-      if first*1n >= $ready_delay
-        let late_misses = late_misses + 1
+  let cycle = 0
+  while cycle < 10
+    let cycle_start = baseline_start + 12000 + cycle*3050
+    let cycle_stop = cycle_start + 1699
+    * Each height is taken from the response's own level at the probe, so a slow difference between this
+    * cycle's wake and the baseline cycle's, such as a supply still recovering from the sleep before, drops out.
+    let response = v(out)[$&cycle_start,$&cycle_stop] - v(out)[$&baseline_start,$&baseline_stop]
+    let probe = 0
+    while probe < 3
+      let first = 500 - cycle*50 + probe*500
+      let last = first + 150
+      let height = vecmax(response[$&first,$&last]) - response[$&first]
+      if abs(height/settled_height - 1) > 0.02
+        if first > latest_miss
+          let latest_miss = first
+        end
+        if first*1n >= $ready_delay
+          let late_misses = late_misses + 1
+        end
       end
+      let probe = probe + 1
     end
-    let probe = probe + 1
+    let cycle = cycle + 1
+  end
+  let gain_delay = (latest_miss + 50)*1n
+  * A miss at the last probe leaves the gain unsettled over the whole span, which counts up to the settled
+  * probe.
+  if latest_miss >= 1500
+    let gain_delay = 9600*1n
   end
 
   * READY must not rise before the channel has settled
@@ -126,12 +179,15 @@ foreach mode 0 1
   if $ready_delay > wake_delay
     let wake_delay = $ready_delay
   end
+  let ready_us = $ready_delay*1e6
+  let baseline_us = $baseline_delay*1e6
+  let gain_us = gain_delay*1e6
   if $mode = 0
     let wake_physics_us = wake_delay*1e6
-    print wake_physics_us ready_unsettled
+    print wake_physics_us ready_unsettled ready_us baseline_us gain_us
   else
     let wake_test_us = wake_delay*1e6
-    print wake_test_us ready_unsettled
+    print wake_test_us ready_unsettled ready_us baseline_us gain_us
   end
 end
 .endc

@@ -12,9 +12,10 @@ vgain gain_in 0 0
 iprobe 0 in pulse(0 100u 3u 1n 1n 9n 1)
 
 * clock burst, on the grid of a free-running 40 MHz clock
-vclock clock_source 0 pulse(0 {dvdd} 0 1n 1n 11.5n 25n 112)
+vclock clock_source 0 pulse(0 {dvdd} 0 1n 1n 11.5n 25n 50)
 
-xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse
+xdut in out avdd 0 dvdd enable precharge reset hold mode gain arbpulse
+xdrive_hold hold hold_in dvdd_drive 0 sg13g2_buf_1
 
 .control
 save v(wake) v(enable) v(precharge) v(reset) v(ready) v(out)

@@ -2,9 +2,10 @@ Wake sequencer
 ==============
 
 The wake sequencer (``rtl/wake_sequencer.sv``) brings the channel out of sleep in a fixed order and
-tells the chip's logic when the channel may be read. It is one synchronous counter with four output
+tells the chip's logic when the channel may be read. It is one synchronous counter with five output
 registers, clocked by the chip's 40 MHz clock at DVDD, with an asynchronous active-low reset. It drives
-the channel's level shifters for ENABLE, PRECHARGE and RESET, and READY goes back to the chip's logic.
+the channel's level shifters for ENABLE, PRECHARGE, RESET and HOLD, and READY goes back to the chip's
+logic.
 MODE and GAIN are static and do not pass through the sequencer.
 
 Ports
@@ -35,6 +36,10 @@ Ports
    * - reset
      - output
      - channel RESET, 1: Cf, Rs and Cs shorted
+   * - hold
+     - output
+     - channel HOLD, 1: the midpoint of the shaper's output RC held at AVDD and the core's bias filters
+       bypassed
    * - ready
      - output
      - 1: the channel has settled and may be read
@@ -55,17 +60,25 @@ saturates at READY_CLOCKS, so READY stays high for as long as WAKE does. Every o
    * - 1
      -
      - ENABLE rises
-   * - 24 (0.6 us)
-     - PRECHARGE_CLOCKS (24)
+   * - 16 (0.4 us)
+     - PRECHARGE_CLOCKS (16)
      - PRECHARGE falls
-   * - 48 (1.2 us)
-     - RESET_CLOCKS (48)
+   * - 20 (0.5 us)
+     - RESET_CLOCKS (20)
      - RESET falls
-   * - 96 (2.4 us)
-     - READY_CLOCKS (96)
+   * - 28 (0.7 us)
+     - HOLD_CLOCKS (28)
+     - HOLD falls
+   * - 40 (1.0 us)
+     - READY_CLOCKS (40)
      - READY rises
 
-Sleep levels are ENABLE 0, PRECHARGE 1, RESET 1 and READY 0.
+Sleep levels are ENABLE 0, PRECHARGE 1, RESET 1, HOLD 1 and READY 0.
+
+HOLD keeps the midpoint of the shaper's output RC at AVDD while SOUT steps from its reset level to its
+baseline when RESET opens, and keeps the core's bias filters bypassed while PRECHARGE and RESET open. It
+must fall after that step has settled and well before READY, because the RC runs at twice its time
+constant while the midpoint is held.
 
 When WAKE drops
 ---------------
@@ -87,8 +100,8 @@ Testbench
 The command bench ``sequencer`` (``tclsh benches/sequencer.tcl``) runs the reset test, fits the channel
 model to the blocks at the header's corner (``model/fit.tcl``, which writes ``model.lib`` into the run's
 folder), and runs ``benches/sequencer_check.sp``. The deck runs the sequencer in Icarus through
-ngspice's d_cosim (``benches/sequencer.spice``, shared with the wake and power benches), and the sequencer
-drives the fitted Verilog-A model of the channel (``benches/sequencer_model.spice``). CLK, RST_N and WAKE
+ngspice's d_cosim (``benches/sequencer.spice``, shared with the wake, power and wake-trace benches), and the
+sequencer drives the fitted Verilog-A model of the channel (``benches/sequencer_model.spice``). CLK, RST_N and WAKE
 reach the sequencer through 50 Ohm with 1 ns edges. The clock runs freely from the start, and every WAKE
 edge lies midway between two rising clock edges. MODE is high (physics) for the first three wake requests
 and low (test) for the fourth, GAIN is low, the pad is 100 pF returned to AVDD, and the charges are 1 pC in
@@ -105,8 +118,8 @@ physics mode and 50 fC in test mode, 10 ns long.
      - 0.2105 to 10.2105
      - physics mode: counts, READY against the settled output, settled reference (charge at 8 us)
    * - 2
-     - 11.2105 to 13.0105
-     - dropped 1.8 us after the request, between RESET and READY
+     - 11.2105 to 12.0105
+     - dropped 0.8 us after the request, between HOLD and READY
    * - 3
      - 13.5105 to 19.5105
      - counts again from zero, READY against wake 1's settled output
@@ -123,8 +136,9 @@ The checks are measured in the deck's control block and each is logged as ``chec
 
    * - Check
      - Limit
-   * - ``enable_clocks``, ``precharge_clocks``, ``reset_clocks``, ``ready_clocks`` of each wake
-     - clock count of the event from clock 1, within 0 to 0.2 above 1, 24, 48 and 96
+   * - ``enable_clocks``, ``precharge_clocks``, ``reset_clocks``, ``hold_clocks``, ``ready_clocks`` of
+       each wake
+     - clock count of the event from clock 1, within 0 to 0.2 above 1, 16, 20, 28 and 40
    * - ``baseline_at_ready_mv`` of wakes 1, 3 and 4
      - OUT at READY within 2 mV of the settled baseline (the mean of OUT over the last microsecond of the
        reference wake)
@@ -134,7 +148,7 @@ The checks are measured in the deck's control block and each is logged as ``chec
      - the settled charge gives at least 10 mV
    * - ``ready_dropped``
      - READY stays below half of DVDD through wake 2
-   * - ``enable_drop_ns``, ``precharge_drop_ns``, ``reset_drop_ns``
+   * - ``enable_drop_ns``, ``precharge_drop_ns``, ``reset_drop_ns``, ``hold_drop_ns``
      - each output is at its sleep level within 27 ns (a clock and the bridges' delay) of WAKE falling
    * - ``sleep_after_reset``, ``sleep_after_drop``
      - every output within 10 % of DVDD of its sleep level between RST_N rising and wake 1, and after the
@@ -180,8 +194,8 @@ Reset test
 
 ``benches/sequencer_reset.sv`` runs the sequencer in Icarus from time 0 with RST_N low and WAKE and the
 clock unknown. The clock then takes high, unknown and low levels in turn, runs for four cycles with WAKE
-still unknown, and RST_N is released between clock edges with WAKE driven low. A whole wake of 100 clocks
-and a sleep follow. At each of the 126 check points every output bit that is X or Z is counted, and the
+still unknown, and RST_N is released between clock edges with WAKE driven low. A whole wake of 44 clocks
+and a sleep follow. At each of the 70 check points every output bit that is X or Z is counted, and the
 sum is printed as ``unknown_outputs``. RST_N itself is driven from time 0, because it comes from the chip's
 power-on reset, which is defined as soon as DVDD is. A copy of the sequencer that leaves READY out of
 its reset (``tests/cases/sequencer_ready_unreset.sv``) gives 18 unknown outputs (``make test``).

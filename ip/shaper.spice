@@ -1,4 +1,4 @@
-.subckt shaper PZ VG SUM SOUT VREF AVDD AVSS IBIAS EN EN_B RST RST_B GAIN GAIN_B
+.subckt shaper PZ VG SUM SOUT VREF AVDD AVSS IBIAS EN EN_B RST RST_B GAIN GAIN_B HOLD HOLD_B
 
 * shaping network units
 * The CR is Cpz with Rpz and Ri, 55 ns at tt. The RC sits after the amplifier, Rb into an hv mos gate
@@ -110,14 +110,13 @@ xcmb_p cmbmid SOUT cmbmid cmbmid sg13_hv_pmos w=10u l=10u ng=1 m=16 as=3.4p ad=3
 xcmb_n AVSS cmbmid AVSS AVSS sg13_hv_nmos w=10u l=10u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * 100 kohm: holds the midpoint at AVDD, 1.4 us with the gates
 xrcmb cmbmid AVDD AVSS rhigh w=0.5u l=37u b=0
-* The midpoint is tied to AVDD in sleep and until 0.2 to 0.6 us after RESET opens. Otherwise the jump of SOUT at
-* sleep lifts it above AVDD and it bleeds back through rcmb as a negative sleep current, and the baseline step
-* when RESET opens leaves it displaced for several us, which the wake bench sees at OUT.
-* 2 um: only the charge of the gates at the steps
-xcmbclamp cmbmid cmbgate AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 1 Mohm with 0.3 pF: the clamp opens after the shaper has settled to its baseline
-xrcmbgate RST_B cmbgate AVSS rhigh w=0.5u l=368u b=0
-xccmbgate cmbgate AVSS cap_cmim w=14u l=14u
+* The midpoint is held at AVDD in sleep and until HOLD falls, a few clocks after RESET. Otherwise the jump
+* of SOUT at sleep lifts it above AVDD and it bleeds back through rcmb as a negative sleep current, and the
+* baseline step when RESET opens leaves it displaced for several us, which the wake bench sees at OUT.
+* 4 um: holds the midpoint through the baseline step of SOUT when RESET opens
+xcmbclamp cmbmid HOLD_B AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* half size: takes back the clamp's channel charge on the midpoint side
+xcmbdummy cmbmid HOLD cmbmid AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire loads
 * rough estimates at about 0.2 fF/um of route; no layout is drawn yet

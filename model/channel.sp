@@ -15,7 +15,7 @@ vgain gain_in 0 0
 * one shower of 1 pC centred at 105.5 ns
 icharge 0 in pulse(0 0.1m 100n 1n 1n 9n 1)
 
-xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse
+xdut in out avdd 0 dvdd enable precharge reset reset mode gain arbpulse
 
 .include $ROOT/benches/awake.spice
 

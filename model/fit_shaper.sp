@@ -30,7 +30,7 @@ vrst_b rst_b 0 0
 vgain gain 0 0
 vgain_b gain_b 0 {vdd}
 
-xshaper pz sum sum sout vref avdd 0 ibias en en_b rst rst_b gain gain_b shaper
+xshaper pz sum sum sout vref avdd 0 ibias en en_b rst rst_b gain gain_b rst rst_b shaper
 
 .control
 op

@@ -16,7 +16,7 @@ vgain gain_in 0 0
 .include stimulus.spice
 gtrain 0 in stimulus 0 1
 
-xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse
+xdut in out avdd 0 dvdd enable precharge reset reset mode gain arbpulse
 
 .include $ROOT/benches/awake.spice
 

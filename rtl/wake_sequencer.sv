@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
 module wake_sequencer #(
-    parameter int PRECHARGE_CLOCKS = 24,
-    parameter int RESET_CLOCKS = 48,
-    parameter int READY_CLOCKS = 96
+    parameter int PRECHARGE_CLOCKS = 16,
+    parameter int RESET_CLOCKS = 20,
+    parameter int HOLD_CLOCKS = 28,
+    parameter int READY_CLOCKS = 40
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -11,6 +12,7 @@ module wake_sequencer #(
     output logic enable,
     output logic precharge,
     output logic reset,
+    output logic hold,
     output logic ready
 );
 
@@ -25,12 +27,14 @@ module wake_sequencer #(
             enable <= 1'b0;
             precharge <= 1'b1;
             reset <= 1'b1;
+            hold <= 1'b1;
             ready <= 1'b0;
         end else if (!wake) begin
             count <= '0;
             enable <= 1'b0;
             precharge <= 1'b1;
             reset <= 1'b1;
+            hold <= 1'b1;
             ready <= 1'b0;
         end else begin
             if (count != WIDTH'(READY_CLOCKS))
@@ -38,6 +42,7 @@ module wake_sequencer #(
             enable <= 1'b1;
             precharge <= count < WIDTH'(PRECHARGE_CLOCKS - 1);
             reset <= count < WIDTH'(RESET_CLOCKS - 1);
+            hold <= count < WIDTH'(HOLD_CLOCKS - 1);
             ready <= count >= WIDTH'(READY_CLOCKS - 1);
         end
     end

@@ -3,5 +3,5 @@
 .param standin_devices=0
 .subckt channel in out avdd avss enable reset mode gain
 vlogic dvdd 0 {dvdd}
-xstandin in out avdd avss dvdd enable 0 reset mode gain arbpulse
+xstandin in out avdd avss dvdd enable 0 reset reset mode gain arbpulse
 .ends channel

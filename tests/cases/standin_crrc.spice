@@ -7,7 +7,7 @@
 * standin_sleep asleep, 10 % more at high gain and 20 % more in test mode.
 .param standin_scale=1 standin_loop=1 standin_bend=0 standin_tail=0 standin_baseline_tau=0.6u standin_gain_tau=0.2u
 .param standin_devices=1 standin_supply=0 standin_supply_fast=0 standin_sleep=2u
-.subckt arbpulse IN OUT AVDD AVSS DVDD ENABLE PRECHARGE RESET MODE GAIN
+.subckt arbpulse IN OUT AVDD AVSS DVDD ENABLE PRECHARGE RESET HOLD MODE GAIN
 vsense IN ground 0
 bground ground AVDD v = -0.7
 bcharge 0 charge i=i(vsense) - 10n
@@ -123,7 +123,7 @@ xcpz20 plate AVSS standin_capacitor
 * preamplifier: gain 1000 in physics mode and 10000 in test mode, poles 10 kHz and 1 MHz, into 1k / (1k + 9k) with 50 ohm at IN
 * shaper: gain 300 at low gain and 600 at high gain, poles 100 kHz and 20 MHz, into 1k / (1k + 4k) with 1k at VG
 * buffer: gain 100, poles 1 MHz and 300 MHz, through 100 ohm into OUT with 10k at FBK
-.subckt arbpulse_open IN FB VG SUM OUT FBK AVDD AVSS DVDD ENABLE PRECHARGE RESET MODE GAIN
+.subckt arbpulse_open IN FB VG SUM OUT FBK AVDD AVSS DVDD ENABLE PRECHARGE RESET HOLD MODE GAIN
 rcore_input IN 0 50
 bcore_first 0 core_first i = standin_loop*v(IN)*(v(MODE) > v(DVDD)/2 ? 1m : 10m)
 rcore_first core_first 0 1meg

@@ -2,7 +2,7 @@
 * SUM is held at VREF by an ideal amplifier with Ri = 7 kOhm from PZ and Rs = 21 kOhm (42 kOhm at high gain,
 * 1 kOhm across it with RST high) back from its output. The output passes a 2 ns pole, then an RC of 30 ns,
 * and SOUT is limited smoothly at AVDD - 0.3 V with a width of 20 mV.
-.subckt shaper PZ VG SUM SOUT VREF AVDD AVSS IBIAS EN EN_B RST RST_B GAIN GAIN_B
+.subckt shaper PZ VG SUM SOUT VREF AVDD AVSS IBIAS EN EN_B RST RST_B GAIN GAIN_B HOLD HOLD_B
 rri PZ SUM 7k
 eamplifier shaped 0 VREF SUM 1e6
 brs shaped SUM i = v(shaped, SUM)/(21k*(1 + (v(GAIN) > v(AVDD)/2 ? 1 : 0))) + v(shaped, SUM)*(v(RST) > v(AVDD)/2 ? 1/1k : 0)
