@@ -21,7 +21,7 @@ xshift_mode MODE physics physics_b shift_dvdd shift_avdd AVSS levelshift
 xshift_gain GAIN high_gain high_gain_b shift_dvdd shift_avdd AVSS levelshift
 
 xbias en en_b vref ibcore ibshaper ibbuffer bias_avdd AVSS bias
-xcore IN IN pz core_avdd AVSS ibcore en en_b pre pre_b rst rst_b physics physics_b held held_b core
+xcore IN IN pz core_avdd AVSS ibcore en en_b pre pre_b rst rst_b physics physics_b core
 xshaper pz SUM SUM sout vref shaper_avdd AVSS ibshaper en en_b rst rst_b high_gain high_gain_b held held_b shaper
 xbuffer sout OUT OUT buffer_avdd AVSS ibbuffer en en_b buffer
 

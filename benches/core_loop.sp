@@ -23,7 +23,7 @@ xshift_gain gain high_gain high_gain_b dvdd avdd 0 levelshift
 
 * the drawn core between its own bias and the shaper, whose loops stay closed
 xbias en en_b vref ibcore ibshaper ibbuffer avdd 0 bias
-xcore in fb pz avdd 0 ibcore en en_b pre pre_b rst rst_b physics physics_b rst rst_b core
+xcore in fb pz avdd 0 ibcore en en_b pre pre_b rst rst_b physics physics_b core
 xshaper pz sum sum sout vref avdd 0 ibshaper en en_b rst rst_b high_gain high_gain_b rst rst_b shaper
 xbuffer sout out out avdd 0 ibbuffer en en_b buffer
 

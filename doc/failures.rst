@@ -299,3 +299,42 @@ The kit's rppd makes the thermal noise of its resistance in ``.noise`` (case ``r
 0.01 % at 27 C, with no DC current, because a DC current adds the model's flicker noise). The input
 transistor's form, 10 um fingers written as parallel copies, gives a channel noise factor of 0.89 at 10 MHz
 (case ``input_noise_factor``); single 100 um fingers gave 1.36 in the core's own runs.
+
+Wake-up within 1 us
+-------------------
+
+With only the sequencer's counts moved to 12, 20 and 40, the channel on a 120 pF pad at ss_cold settled
+5 us after the wake request in physics mode and not within 15 us in test mode. The core's sink, input
+cascode and fold cascode gates were still slewing through their 4 to 5 pF filter capacitors when
+PRECHARGE opened at 0.29 us, so the pad stood 0.5 to 0.7 V above its level when RESET opened, FC sat at
+AVSS, and the sink gate, bypassed only while RESET was high, was released 0.4 V low behind its 1 MOhm
+filter. The core's reference branches now carry four times the current through four times the units, at
+the same levels, and PRECHARGE opens at 16 clocks, RESET at 20.
+
+The input cascode's gate at four times the current made the test-mode rise faster, and the peaking at tt
+moved from 50.25 to 48.75 ns on a 100 pF pad. Its three extra diode units and sinks are now switched in
+only while PRECHARGE is high, and the gain and peaking are those of the landed core.
+
+The shaper's midpoint clamp opened through a 1 MOhm and 0.3 pF delay from RESET, so it was half on when
+SOUT stepped by 0.5 V at RESET's release. The midpoint dipped by 0.11 V and drifted back through its
+100 kOhm, and OUT came within 2 mV of its settled value only 0.92 us after the wake request (120 pF,
+ss_cold). The midpoint is now held by a 4 um switch with a half-size dummy until a sixth sequencer
+output, HOLD, falls at 28 clocks.
+
+The core's bias filters are released with RESET. With 4 um bypass switches and no dummies, the load and
+load cascode gates took up to 2 mV of the switches' channel charge and the sink gate kept 2 mV of the kick
+that PRECHARGE's release had given it, and these drifted out through the filters over several us. In test
+mode on 120 pF at ff_hot the baseline came back into its 2 mV window only 1.61 us after the wake request.
+Half-size dummies now take back the switches' charge, which gave 0.83 us on the same case. Releasing the
+filters later, with HOLD, gave 0.82 us there but 0.98 us at ss_cold with 10 uF, against 0.87 us with
+RESET.
+
+Two ways of cutting the wake bench's time steps failed. With a triangle clock, and with XSPICE's
+digital oscillator, ngspice rejected analog steps after Icarus had advanced to a clock edge that changed
+an output, and the Icarus shim reported a time reversal, which voids the run. With the oscillator and
+delayed outputs the periodic probe sources also lost their breakpoints, and some test-mode probes read
+15 % low. The bench keeps the clock of 1 ns edges in bursts.
+
+A stand-in whose baseline settled with 3 us read its gain as unsettled, because the probe cycles, after
+sleeps of 1.35 us, start from another state than the baseline cycle, and the difference was counted in
+the probe heights. Each height is now taken from the response's own level at the probe.

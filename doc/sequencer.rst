@@ -38,8 +38,7 @@ Ports
      - channel RESET, 1: Cf, Rs and Cs shorted
    * - hold
      - output
-     - channel HOLD, 1: the midpoint of the shaper's output RC held at AVDD and the core's bias filters
-       bypassed
+     - channel HOLD, 1: the midpoint of the shaper's output RC held at AVDD
    * - ready
      - output
      - 1: the channel has settled and may be read
@@ -76,9 +75,8 @@ saturates at READY_CLOCKS, so READY stays high for as long as WAKE does. Every o
 Sleep levels are ENABLE 0, PRECHARGE 1, RESET 1, HOLD 1 and READY 0.
 
 HOLD keeps the midpoint of the shaper's output RC at AVDD while SOUT steps from its reset level to its
-baseline when RESET opens, and keeps the core's bias filters bypassed while PRECHARGE and RESET open. It
-must fall after that step has settled and well before READY, because the RC runs at twice its time
-constant while the midpoint is held.
+baseline when RESET opens. It must fall after that step has settled and well before READY, because the RC
+runs at twice its time constant while the midpoint is held.
 
 When WAKE drops
 ---------------

@@ -12,7 +12,7 @@ xshift_gain GAIN high_gain high_gain_b DVDD AVDD AVSS levelshift
 
 * blocks
 xbias en en_b vref ibcore ibshaper ibbuffer AVDD AVSS bias
-xcore IN FB pz AVDD AVSS ibcore en en_b pre pre_b rst rst_b physics physics_b held held_b core
+xcore IN FB pz AVDD AVSS ibcore en en_b pre pre_b rst rst_b physics physics_b core
 xshaper pz VG SUM sout vref AVDD AVSS ibshaper en en_b rst rst_b high_gain high_gain_b held held_b shaper
 xbuffer sout FBK OUT AVDD AVSS ibbuffer en en_b buffer
 

@@ -1,4 +1,4 @@
-.subckt core IN FB PZ AVDD AVSS IBIAS EN EN_B PRE PRE_B RST RST_B MODE MODE_B HOLD HOLD_B
+.subckt core IN FB PZ AVDD AVSS IBIAS EN EN_B PRE PRE_B RST RST_B MODE MODE_B
 
 * input transistor
 * 8000 um at 3.5 mA: gm 43 to 50 mS over the corners, 10 um fingers for low excess noise
@@ -186,24 +186,23 @@ xpcascref pcascref pcascref AVDD AVDD sg13_hv_pmos w=8u l=1u ng=1 m=4 as=2.72p a
 
 * bias filters
 * filter the sink, load and load cascode gates at 35 to 75 kHz, because their noise adds straight to the input current
-* Each filter is bypassed while HOLD is high, a few clocks past RESET, so that the kicks that PRECHARGE and
-* RESET give the bias gates have died out before the filters hold them.
+* each filter is bypassed while RST is high, so that the bias settles during reset and holds when reset opens
 * 4 um bypass: the filter capacitor and the gates behind it follow their diode within 0.3 us of ENABLE
 * The half-size dummies take back the bypass switches' channel charge on the filtered side.
 xrfsink nsinkref nsink AVSS rhigh w=0.5u l=300u b=0
 xcfsink nsink AVSS cap_cmim w=57.7u l=57.7u
-xbysink nsinkref HOLD nsink AVSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbysinkp nsinkref HOLD_B nsink AVDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbysinkdummy nsink HOLD_B nsink AVSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbysinkpdummy nsink HOLD nsink AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbysink nsinkref RST nsink AVSS sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbysinkp nsinkref RST_B nsink AVDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbysinkdummy nsink RST_B nsink AVSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbysinkpdummy nsink RST nsink AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrfload pbias pgate AVDD rhigh w=0.5u l=300u b=0
 xcfload pgate AVDD cap_cmim w=40u l=40u
-xbyload pbias HOLD_B pgate AVDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbyloaddummy pgate HOLD pgate AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbyload pbias RST_B pgate AVDD sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbyloaddummy pgate RST pgate AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrfpcasc pcascref pcasc AVDD rhigh w=0.5u l=300u b=0
 xcfpcasc pcasc AVDD cap_cmim w=40u l=40u
-xbypcasc pcascref HOLD_B pcasc AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbypcascdummy pcasc HOLD pcasc AVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbypcasc pcascref RST_B pcasc AVDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbypcascdummy pcasc RST pcasc AVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sleep pulls
 * 2 um: they only hold nodes whose currents are off

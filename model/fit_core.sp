@@ -23,7 +23,7 @@ icharge 0 in pulse(0 0 100n 1n 1n 9n 1)
 iinput 0 in 0
 iprobe 0 pz 0
 
-xcore in in pz avdd 0 ibias en en_b pre pre_b rst rst_b mode mode_b rst rst_b core
+xcore in in pz avdd 0 ibias en en_b pre pre_b rst rst_b mode mode_b core
 
 .control
 set core = xcore

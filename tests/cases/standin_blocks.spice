@@ -17,7 +17,7 @@ rshaper IBSHAPER AVSS 1meg
 rbuffer IBBUFFER AVSS 1meg
 .ends bias
 
-.subckt core IN FB PZ AVDD AVSS IBIAS EN EN_B PRE PRE_B RST RST_B MODE MODE_B HOLD HOLD_B
+.subckt core IN FB PZ AVDD AVSS IBIAS EN EN_B PRE PRE_B RST RST_B MODE MODE_B
 bsupply AVDD AVSS i = v(MODE, AVSS) > v(AVDD, AVSS)/2 ? 4.9m : 4.7m
 rinput IN AVSS 1meg
 rfeedback FB AVSS 1meg

@@ -12,7 +12,7 @@ nr1 a bulk b thermal standin_rppd l=25u w=1u sw_et=0
 .subckt standin_capacitor a b
 c1 a b 0.5p
 .ends standin_capacitor
-.subckt core IN FB PZ AVDD AVSS IBIAS EN EN_B PRE PRE_B RST RST_B MODE MODE_B HOLD HOLD_B
+.subckt core IN FB PZ AVDD AVSS IBIAS EN EN_B PRE PRE_B RST RST_B MODE MODE_B
 ehold held AVSS AVDD AVSS 1
 vhold held held_low 0.7
 vsense held_low sense 0
