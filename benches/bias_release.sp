@@ -12,7 +12,7 @@ vreset reset_in 0 pwl(0 {dvdd} {release_time} {dvdd} {release_time+1n} 0)
 vmode mode_in 0 0
 vgain gain_in 0 0
 
-xdut in out avdd 0 dvdd enable precharge reset mode gain arbpulse
+xdut in out avdd 0 dvdd enable precharge reset reset mode gain arbpulse
 
 .control
 save v(enable) v(reset) v(xdut.xchannel.vref)

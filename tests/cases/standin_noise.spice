@@ -12,7 +12,7 @@
 .param standin_input=0
 .model standin_noise_rppd r3_cmc rsh=1000
 
-.subckt arbpulse IN OUT AVDD AVSS DVDD ENABLE PRECHARGE RESET MODE GAIN
+.subckt arbpulse IN OUT AVDD AVSS DVDD ENABLE PRECHARGE RESET HOLD MODE GAIN
 xchannel IN OUT AVDD AVSS DVDD GAIN arbpulse_open
 .ends arbpulse
 

@@ -4,7 +4,7 @@
 * 0.5 mV when RESET opens. nfiltered settles onto ndrive as -100 mV exp(-t/60 ns) after ENABLE and steps down
 * by 0.2 mV when RESET opens. The buffer's source carries a forced 20 uA (1 - exp(-t/standin_buffer_tau)).
 .param standin_buffer_tau=5n
-.subckt arbpulse IN OUT AVDD AVSS DVDD ENABLE PRECHARGE RESET MODE GAIN
+.subckt arbpulse IN OUT AVDD AVSS DVDD ENABLE PRECHARGE RESET HOLD MODE GAIN
 xchannel AVDD AVSS DVDD ENABLE RESET release_channel
 rin IN AVSS 1meg
 rout OUT AVSS 1meg
