@@ -155,9 +155,9 @@ The checks are measured in the deck's control block and each is logged as ``chec
 The bridges delay every output by about 2.7 ns after its clock edge, so a count reads 0.108 above its
 whole number.
 
-Results of the sequencer bench of ``signoff run signoff/arbpulse.toml`` in ``make -j2 check`` of
-2026-12-21 on commit b379604, on the model fitted at tt to the extracted core and the schematics of the
-other blocks:
+Results of ``signoff sim signoff/arbpulse.toml sequencer --samples 0 -j 1 --schematic`` of 2026-12-21, on
+the model fitted at tt to the schematics of every block (the drawn core does not yet carry the core's
+start-up changes):
 
 .. list-table::
    :header-rows: 1
@@ -166,26 +166,26 @@ other blocks:
    * - Check
      - Value
    * - counts, every wake
-     - 1.108, 24.108, 48.108 and 96.108 (wake 2: 1.108, 24.108, 48.108)
+     - 1.108, 16.108, 20.108, 28.108 and 40.108 (16.104 in wake 1; wake 2: 1.108, 16.108, 20.108,
+       28.108)
    * - baseline at READY, wakes 1, 3, 4
-     - 0.007, 0.007 and 0.014 mV
+     - 0.005, 0.005 and 0.006 mV
    * - gain at READY, wakes 1, 3, 4
      - below 0.001 %
    * - settled charge height, physics and test
-     - 128.3 and 124.2 mV
+     - 129.2 and 129.1 mV
    * - wake 2: READY, and the outputs after the drop
-     - READY stays at 0, ENABLE, PRECHARGE and RESET at their sleep levels 17.7 ns after WAKE falls
+     - READY stays at 0, ENABLE, PRECHARGE, RESET and HOLD at their sleep levels 17.7 ns after WAKE falls
    * - ``failures``
-     - 0 of 29 checks
+     - 0 of 34 checks
    * - ``unknown_outputs`` (reset test)
      - 0
 
-In an earlier run of ``signoff sim signoff/arbpulse.toml sequencer flow --corner tt --samples 0 -j 2 --out
-build/signoff/logic`` of 2026-12-21 the command took 28 s of CPU time, almost all of it in the model fit.
-With the planted fault ``ready_early`` (READY one count early, ``tests/faults/ready_early.patch``), in the
-faults of the sign-off run above, the bench reads 95.108 clocks for READY in wakes 1, 3 and 4 and gives
-``failures = 3``, so the row sequencer_bench fails. The stand-in tests (``tests/cases/sequencer_*.sp``) run the same deck around a behavioural
-channel whose baseline or gain settles too slowly, and must give exactly three failures each.
+The command took 28 s of CPU time, almost all of it in the model fit. With the planted fault
+``ready_early`` (READY one count early, ``tests/faults/ready_early.patch``) applied, the same command
+reads 39.104 and 39.108 clocks for READY in wakes 1, 3 and 4 and gives ``failures = 3``, so the row
+sequencer_bench fails. The stand-in tests (``tests/cases/sequencer_*.sp``) run the same deck around a
+behavioural channel whose baseline or gain settles too slowly, and must give exactly three failures each.
 
 Reset test
 ----------
@@ -241,7 +241,7 @@ derates set again. ``violations`` is the sum of the detailed router's DRC marker
 the antenna check on the final database, and the slew, capacitance and fanout violations at both
 corners.
 
-Results of the flow bench of the same sign-off run, from the routed layout:
+Results of ``make flow`` of 2026-12-21 on the sequencer with the counts above, from the routed layout:
 
 .. list-table::
    :header-rows: 1
@@ -251,18 +251,15 @@ Results of the flow bench of the same sign-off run, from the routed layout:
      - Slow
      - Fast
    * - worst setup slack
-     - 13.487 ns
-     - 14.317 ns
+     - 13.801 ns
+     - 14.447 ns
    * - worst hold slack
-     - 0.216 ns
-     - 0.152 ns
+     - 0.199 ns
+     - 0.150 ns
    * - violations (both corners and the layout)
      - 0
      -
 
-The routed block holds 60 cells (11 registers, 4 clock-tree cells, 9 buffers added by repair) on a die
-of 111.75 um square. The worst setup paths run from WAKE, whose 10 ns input delay takes most of the
-period. The worst hold check is the removal of RST_N at the slow corner and a path from the counter to
-READY at the fast corner. A run of the flow alone (``tclsh flow/run.tcl build/flow/second``, the same figures) took 105 s of
-wall time and 122 s of CPU time (100 s user, 22 s system) with two threads, of which the flow's own steps
-took 48 s.
+The routed block holds 57 cells (11 registers, 4 clock-tree cells, 9 buffers added by repair) on a die
+of 109.76 um square. The worst setup paths run from WAKE, whose 10 ns input delay takes most of the
+period. That run took 120 s of wall time and 131 s of CPU time (105 s user, 26 s system).
