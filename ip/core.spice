@@ -93,11 +93,13 @@ xrf20 rf19 FB AVSS rppd w=0.5u l=48.96u b=0
 xrfswitch rftap MODE_B FB AVDD sg13_hv_pmos w=100u l=0.45u ng=10 m=1 as=22p ad=19p ps=124.4u pd=103.8u
 
 * physics input capacitance
-* Physics mode adds about 40 pF to the pad, so the feedback factor on a 20 pF pad falls from 1/4 to 1/7. This
-* compensates the physics loop with a delay of Cadd/gm, which does not grow with the pad.
-* It returns to AVDD, as the pad does. IN follows AVDD, so 40 pF returned to AVSS would read every mV of AVDD as
-* 40 fC of input charge.
-* six mim units of 66.4 um, each within the kit's largest mim area of 5625 um2
+* Physics mode adds about 80 pF to the pad, so the feedback factor on a 20 pF pad falls from 1/4 to 1/12. This
+* compensates the physics loop with a delay of Cadd/gm, which does not grow with the pad. The second 40 pF
+* holds that delay 1.5 ns above the test-mode rise on 20 pF, so the fastest physics peak stays inside the
+* window at the crossings.
+* It returns to AVDD, as the pad does. IN follows AVDD, so 80 pF returned to AVSS would read every mV of AVDD as
+* 80 fC of input charge.
+* twelve mim units of 66.4 um, each within the kit's largest mim area of 5625 um2
 * cadd is the top plate, so that the bottom plate's capacitance to the substrate hangs on AVDD
 xcadd1 cadd AVDD cap_cmim w=66.4u l=66.4u
 xcadd2 cadd AVDD cap_cmim w=66.4u l=66.4u
@@ -105,7 +107,13 @@ xcadd3 cadd AVDD cap_cmim w=66.4u l=66.4u
 xcadd4 cadd AVDD cap_cmim w=66.4u l=66.4u
 xcadd5 cadd AVDD cap_cmim w=66.4u l=66.4u
 xcadd6 cadd AVDD cap_cmim w=66.4u l=66.4u
-* 200 um: about 50 ohm at ss_cold, far below 40 pF at the physics crossover
+xcadd7 cadd AVDD cap_cmim w=66.4u l=66.4u
+xcadd8 cadd AVDD cap_cmim w=66.4u l=66.4u
+xcadd9 cadd AVDD cap_cmim w=66.4u l=66.4u
+xcadd10 cadd AVDD cap_cmim w=66.4u l=66.4u
+xcadd11 cadd AVDD cap_cmim w=66.4u l=66.4u
+xcadd12 cadd AVDD cap_cmim w=66.4u l=66.4u
+* 200 um: about 50 ohm at ss_cold, far below 80 pF at the physics crossover
 xcaddswitch IN MODE_B cadd AVDD sg13_hv_pmos w=200u l=0.45u ng=20 m=1 as=41p ad=38p ps=228.2u pd=207.6u
 * 1 um: holds the idle capacitance at AVDD in test mode
 xcaddidle cadd MODE AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

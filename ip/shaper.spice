@@ -2,7 +2,7 @@
 
 * shaping network units
 * The CR is Cpz with Rpz and Ri, 55 ns at tt. The RC sits after the amplifier, Rb into an hv mos gate
-* capacitance of 3.5 pF, 27 ns at tt. Rb is rsil, whose sheet spread and temperature coefficient cancel at
+* capacitance of 3.5 pF, 26 ns at tt. Rb is rsil, whose sheet spread and temperature coefficient cancel at
 * the sign-off corners (0.975 at ss_cold, 1.015 at ff_hot), so the RC moves only 1.01 and 0.97 there. Ri stays
 * rppd: in rsil its 3100 ppm/K raised Ri by 18 % at 85 C on a typical sheet, and the peaking left the window
 * at the crossings. Rs over Ri gives 128 mV/pC at low gain. Cs only keeps the loop stable.
@@ -101,8 +101,8 @@ xsleep_pcas pcas EN AVDD AVDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps
 xsleep_sout SOUT EN AVDD AVDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output rc
-* 7.6 kohm into 3.5 pF: 27 ns at tt, set for the middle of the peaking window over the corners and crossings
-xrb shaped SOUT AVSS rsil w=0.5u l=567u b=0
+* 7.3 kohm into 3.5 pF: 26 ns at tt, set for the middle of the peaking window over the corners and crossings
+xrb shaped SOUT AVSS rsil w=0.5u l=546u b=0
 * The capacitance is a pmos gate on SOUT in series with an nmos gate to AVSS, both far in inversion over the
 * whole swing. Returned to AVSS, its charging current stays out of AVDD.
 * 16 gates of 10 x 10 um each, 7 pF a side
