@@ -8,21 +8,16 @@
 
 * Icarus keeps its time across a reset, so every wake is one cycle of a single transient. Each mode has a
 * baseline cycle awake for 10 us, whose first 1.7 us are the reference for the probes and whose end gives
-* the settled baseline and gain, then ten probe cycles awake for 1.7 us, 3.05 us apart.
+* the settled baseline and gain, then five probe cycles awake for 1.7 us, 3.1 us apart.
 *   physics: baseline 0.11 us, probe cycles from 12.11 us
-*   test:    baseline 42.61 us, probe cycles from 54.61 us
-vwake wake_source 0 pwl(0 0 0.11u 0 0.111u {dvdd} 10.11u {dvdd} 10.111u 0 12.11u 0 12.111u {dvdd} 13.81u
-+ {dvdd} 13.811u 0 15.16u 0 15.161u {dvdd} 16.86u {dvdd} 16.861u 0 18.21u 0 18.211u {dvdd} 19.91u {dvdd}
-+ 19.911u 0 21.26u 0 21.261u {dvdd} 22.96u {dvdd} 22.961u 0 24.31u 0 24.311u {dvdd} 26.01u {dvdd} 26.011u 0
-+ 27.36u 0 27.361u {dvdd} 29.06u {dvdd} 29.061u 0 30.41u 0 30.411u {dvdd} 32.11u {dvdd} 32.111u 0 33.46u 0
-+ 33.461u {dvdd} 35.16u {dvdd} 35.161u 0 36.51u 0 36.511u {dvdd} 38.21u {dvdd} 38.211u 0 39.56u 0 39.561u
-+ {dvdd} 41.26u {dvdd} 41.261u 0 42.61u 0 42.611u {dvdd} 52.61u {dvdd} 52.611u 0 54.61u 0 54.611u {dvdd}
-+ 56.31u {dvdd} 56.311u 0 57.66u 0 57.661u {dvdd} 59.36u {dvdd} 59.361u 0 60.71u 0 60.711u {dvdd} 62.41u
-+ {dvdd} 62.411u 0 63.76u 0 63.761u {dvdd} 65.46u {dvdd} 65.461u 0 66.81u 0 66.811u {dvdd} 68.51u {dvdd}
-+ 68.511u 0 69.86u 0 69.861u {dvdd} 71.56u {dvdd} 71.561u 0 72.91u 0 72.911u {dvdd} 74.61u {dvdd} 74.611u 0
-+ 75.96u 0 75.961u {dvdd} 77.66u {dvdd} 77.661u 0 79.01u 0 79.011u {dvdd} 80.71u {dvdd} 80.711u 0 82.06u 0
-+ 82.061u {dvdd} 83.76u {dvdd} 83.761u 0)
-vmode mode_in 0 pwl(0 {dvdd} 42u {dvdd} 42.01u 0)
+*   test:    baseline 27.61 us, probe cycles from 39.61 us
+vwake wake_source 0 pwl(0 0 0.11u 0 0.111u {dvdd} 10.11u {dvdd} 10.111u 0 12.11u 0 12.111u {dvdd} 13.81u {dvdd}
++ 13.811u 0 15.21u 0 15.211u {dvdd} 16.91u {dvdd} 16.911u 0 18.31u 0 18.311u {dvdd} 20.01u {dvdd} 20.011u 0
++ 21.41u 0 21.411u {dvdd} 23.11u {dvdd} 23.111u 0 24.51u 0 24.511u {dvdd} 26.21u {dvdd} 26.211u 0 27.61u 0
++ 27.611u {dvdd} 37.61u {dvdd} 37.611u 0 39.61u 0 39.611u {dvdd} 41.31u {dvdd} 41.311u 0 42.71u 0 42.711u {dvdd}
++ 44.41u {dvdd} 44.411u 0 45.81u 0 45.811u {dvdd} 47.51u {dvdd} 47.511u 0 48.91u 0 48.911u {dvdd} 50.61u {dvdd}
++ 50.611u 0 52.01u 0 52.011u {dvdd} 53.71u {dvdd} 53.711u 0)
+vmode mode_in 0 pwl(0 {dvdd} 27u {dvdd} 27.01u 0)
 vgain gain_in 0 0
 
 * clock bursts on the grid of a free-running 40 MHz clock, from one clock before each wake request up to
@@ -32,56 +27,37 @@ vclock1 clock_source clock_1 pulse(0 {dvdd} 0.1u 1n 1n 11.5n 25n 42)
 vclock2 clock_1 clock_2 pulse(0 {dvdd} 10.1u 1n 1n 11.5n 25n 3)
 vclock3 clock_2 clock_3 pulse(0 {dvdd} 12.1u 1n 1n 11.5n 25n 30)
 vclock4 clock_3 clock_4 pulse(0 {dvdd} 13.8u 1n 1n 11.5n 25n 3)
-vclock5 clock_4 clock_5 pulse(0 {dvdd} 15.15u 1n 1n 11.5n 25n 30)
-vclock6 clock_5 clock_6 pulse(0 {dvdd} 16.85u 1n 1n 11.5n 25n 3)
-vclock7 clock_6 clock_7 pulse(0 {dvdd} 18.2u 1n 1n 11.5n 25n 30)
-vclock8 clock_7 clock_8 pulse(0 {dvdd} 19.9u 1n 1n 11.5n 25n 3)
-vclock9 clock_8 clock_9 pulse(0 {dvdd} 21.25u 1n 1n 11.5n 25n 30)
-vclock10 clock_9 clock_10 pulse(0 {dvdd} 22.95u 1n 1n 11.5n 25n 3)
-vclock11 clock_10 clock_11 pulse(0 {dvdd} 24.3u 1n 1n 11.5n 25n 30)
-vclock12 clock_11 clock_12 pulse(0 {dvdd} 26u 1n 1n 11.5n 25n 3)
-vclock13 clock_12 clock_13 pulse(0 {dvdd} 27.35u 1n 1n 11.5n 25n 30)
-vclock14 clock_13 clock_14 pulse(0 {dvdd} 29.05u 1n 1n 11.5n 25n 3)
-vclock15 clock_14 clock_15 pulse(0 {dvdd} 30.4u 1n 1n 11.5n 25n 30)
-vclock16 clock_15 clock_16 pulse(0 {dvdd} 32.1u 1n 1n 11.5n 25n 3)
-vclock17 clock_16 clock_17 pulse(0 {dvdd} 33.45u 1n 1n 11.5n 25n 30)
-vclock18 clock_17 clock_18 pulse(0 {dvdd} 35.15u 1n 1n 11.5n 25n 3)
-vclock19 clock_18 clock_19 pulse(0 {dvdd} 36.5u 1n 1n 11.5n 25n 30)
-vclock20 clock_19 clock_20 pulse(0 {dvdd} 38.2u 1n 1n 11.5n 25n 3)
-vclock21 clock_20 clock_21 pulse(0 {dvdd} 39.55u 1n 1n 11.5n 25n 30)
-vclock22 clock_21 clock_22 pulse(0 {dvdd} 41.25u 1n 1n 11.5n 25n 3)
-vclock23 clock_22 clock_23 pulse(0 {dvdd} 42.6u 1n 1n 11.5n 25n 42)
-vclock24 clock_23 clock_24 pulse(0 {dvdd} 52.6u 1n 1n 11.5n 25n 3)
-vclock25 clock_24 clock_25 pulse(0 {dvdd} 54.6u 1n 1n 11.5n 25n 30)
-vclock26 clock_25 clock_26 pulse(0 {dvdd} 56.3u 1n 1n 11.5n 25n 3)
-vclock27 clock_26 clock_27 pulse(0 {dvdd} 57.65u 1n 1n 11.5n 25n 30)
-vclock28 clock_27 clock_28 pulse(0 {dvdd} 59.35u 1n 1n 11.5n 25n 3)
-vclock29 clock_28 clock_29 pulse(0 {dvdd} 60.7u 1n 1n 11.5n 25n 30)
-vclock30 clock_29 clock_30 pulse(0 {dvdd} 62.4u 1n 1n 11.5n 25n 3)
-vclock31 clock_30 clock_31 pulse(0 {dvdd} 63.75u 1n 1n 11.5n 25n 30)
-vclock32 clock_31 clock_32 pulse(0 {dvdd} 65.45u 1n 1n 11.5n 25n 3)
-vclock33 clock_32 clock_33 pulse(0 {dvdd} 66.8u 1n 1n 11.5n 25n 30)
-vclock34 clock_33 clock_34 pulse(0 {dvdd} 68.5u 1n 1n 11.5n 25n 3)
-vclock35 clock_34 clock_35 pulse(0 {dvdd} 69.85u 1n 1n 11.5n 25n 30)
-vclock36 clock_35 clock_36 pulse(0 {dvdd} 71.55u 1n 1n 11.5n 25n 3)
-vclock37 clock_36 clock_37 pulse(0 {dvdd} 72.9u 1n 1n 11.5n 25n 30)
-vclock38 clock_37 clock_38 pulse(0 {dvdd} 74.6u 1n 1n 11.5n 25n 3)
-vclock39 clock_38 clock_39 pulse(0 {dvdd} 75.95u 1n 1n 11.5n 25n 30)
-vclock40 clock_39 clock_40 pulse(0 {dvdd} 77.65u 1n 1n 11.5n 25n 3)
-vclock41 clock_40 clock_41 pulse(0 {dvdd} 79u 1n 1n 11.5n 25n 30)
-vclock42 clock_41 clock_42 pulse(0 {dvdd} 80.7u 1n 1n 11.5n 25n 3)
-vclock43 clock_42 0 pulse(0 {dvdd} 82.05u 1n 1n 11.5n 25n 30)
+vclock5 clock_4 clock_5 pulse(0 {dvdd} 15.2u 1n 1n 11.5n 25n 30)
+vclock6 clock_5 clock_6 pulse(0 {dvdd} 16.9u 1n 1n 11.5n 25n 3)
+vclock7 clock_6 clock_7 pulse(0 {dvdd} 18.3u 1n 1n 11.5n 25n 30)
+vclock8 clock_7 clock_8 pulse(0 {dvdd} 20u 1n 1n 11.5n 25n 3)
+vclock9 clock_8 clock_9 pulse(0 {dvdd} 21.4u 1n 1n 11.5n 25n 30)
+vclock10 clock_9 clock_10 pulse(0 {dvdd} 23.1u 1n 1n 11.5n 25n 3)
+vclock11 clock_10 clock_11 pulse(0 {dvdd} 24.5u 1n 1n 11.5n 25n 30)
+vclock12 clock_11 clock_12 pulse(0 {dvdd} 26.2u 1n 1n 11.5n 25n 3)
+vclock13 clock_12 clock_13 pulse(0 {dvdd} 27.6u 1n 1n 11.5n 25n 42)
+vclock14 clock_13 clock_14 pulse(0 {dvdd} 37.6u 1n 1n 11.5n 25n 3)
+vclock15 clock_14 clock_15 pulse(0 {dvdd} 39.6u 1n 1n 11.5n 25n 30)
+vclock16 clock_15 clock_16 pulse(0 {dvdd} 41.3u 1n 1n 11.5n 25n 3)
+vclock17 clock_16 clock_17 pulse(0 {dvdd} 42.7u 1n 1n 11.5n 25n 30)
+vclock18 clock_17 clock_18 pulse(0 {dvdd} 44.4u 1n 1n 11.5n 25n 3)
+vclock19 clock_18 clock_19 pulse(0 {dvdd} 45.8u 1n 1n 11.5n 25n 30)
+vclock20 clock_19 clock_20 pulse(0 {dvdd} 47.5u 1n 1n 11.5n 25n 3)
+vclock21 clock_20 clock_21 pulse(0 {dvdd} 48.9u 1n 1n 11.5n 25n 30)
+vclock22 clock_21 clock_22 pulse(0 {dvdd} 50.6u 1n 1n 11.5n 25n 3)
+vclock23 clock_22 clock_23 pulse(0 {dvdd} 52u 1n 1n 11.5n 25n 30)
+vclock24 clock_23 0 pulse(0 {dvdd} 53.7u 1n 1n 11.5n 25n 3)
 
 * A probe comes every 0.5 us from 0.5 us after the first probe cycle's wake request, and the cycles are
-* 3.05 us apart, so probe k of cycle c lies 0.5 us - c 50 ns + k 0.5 us after its own request. The cycles
-* together probe every 50 ns from 0.05 us to 1.5 us, each probe 0.5 us after the one before it in its cycle.
+* 3.1 us apart, so probe k of cycle c lies 0.5 us - c 100 ns + k 0.5 us after its own request. The cycles
+* together probe every 100 ns from 0.1 us to 1.5 us, each probe 0.5 us after the one before it in its cycle.
 iphysics 0 in pulse(0 {physics_probe/10n} 12.61u 1n 1n 9n 0.5u)
-iphysics_stop 0 in pulse(0 {-physics_probe/10n} 41.11u 1n 1n 9n 0.5u)
-itest 0 in pulse(0 {test_probe/10n} 55.11u 1n 1n 9n 0.5u)
+iphysics_stop 0 in pulse(0 {-physics_probe/10n} 26.61u 1n 1n 9n 0.5u)
+itest 0 in pulse(0 {test_probe/10n} 40.11u 1n 1n 9n 0.5u)
 
 * settled probes, 0.4 us before the end of the baseline cycles
 iphysics_settled 0 in pulse(0 {physics_probe/10n} 9.71u 1n 1n 9n 1)
-itest_settled 0 in pulse(0 {test_probe/10n} 52.21u 1n 1n 9n 1)
+itest_settled 0 in pulse(0 {test_probe/10n} 37.21u 1n 1n 9n 1)
 
 xdut in out avdd 0 dvdd enable precharge reset hold mode gain arbpulse
 xdrive_hold hold hold_in dvdd_drive 0 sg13g2_buf_1
@@ -90,7 +66,7 @@ xdrive_hold hold hold_in dvdd_drive 0 sg13g2_buf_1
 save v(out) v(ready)
 * Steps of up to 5 ns moved the probe heights by at most 0.3 % of the settled height against 2 ns
 * (tt, 120 pF), and take 0.63 times the CPU time.
-tran 1n 83.77u 0 5n
+tran 1n 53.72u 0 5n
 set tran_plot = $curplot
 linearize v(out)
 set grid_plot = $curplot
@@ -98,7 +74,7 @@ set grid_plot = $curplot
 foreach mode 0 1
   * cycles in ns, which are also indexes on the 1 ns grid
   setplot $tran_plot
-  let baseline_start = 110 + $mode*42500
+  let baseline_start = 110 + $mode*27500
   let from = baseline_start*1n
   let to = from + 1.7u
   let settle_from = from + 9u
@@ -137,15 +113,15 @@ foreach mode 0 1
   let latest_miss = 0
   let late_misses = 0
   let cycle = 0
-  while cycle < 10
-    let cycle_start = baseline_start + 12000 + cycle*3050
+  while cycle < 5
+    let cycle_start = baseline_start + 12000 + cycle*3100
     let cycle_stop = cycle_start + 1699
     * Each height is taken from the response's own level at the probe, so a slow difference between this
     * cycle's wake and the baseline cycle's, such as a supply still recovering from the sleep before, drops out.
     let response = v(out)[$&cycle_start,$&cycle_stop] - v(out)[$&baseline_start,$&baseline_stop]
     let probe = 0
     while probe < 3
-      let first = 500 - cycle*50 + probe*500
+      let first = 500 - cycle*100 + probe*500
       let last = first + 150
       let height = vecmax(response[$&first,$&last]) - response[$&first]
       if abs(height/settled_height - 1) > 0.02
@@ -160,7 +136,7 @@ foreach mode 0 1
     end
     let cycle = cycle + 1
   end
-  let gain_delay = (latest_miss + 50)*1n
+  let gain_delay = (latest_miss + 100)*1n
   * A miss at the last probe leaves the gain unsettled over the whole span, which counts up to the settled
   * probe.
   if latest_miss >= 1500
