@@ -117,55 +117,67 @@ proc mos_cell {type w l nf} {
         gate_to_polycont $gate_contact viasrc 0 viadrn 0 diffcov $coverage]
 }
 
-# devices: name type w l fingers drain gate source (drain on the even columns)
+# devices: name type w l fingers units drain gate source (drain on the even columns)
 set mosfets {
-    xsink       nmos 22  1.2  72 fold      nsink     sinksrc
-    xcasc       nmos 10  0.45 10 fc        ncasc     fold
-    xfol        nmos 10  0.45 10 AVDD      fc        drv
-    xfolsink    nmos 10  2    40 drv       IBIAS     AVSS
-    xref        nmos 10  2    2  IBIAS     IBIAS     AVSS
-    xrefp       nmos 10  2    2  pbias     IBIAS     AVSS
-    xrefc       nmos 10  2    1  pcascref  IBIAS     AVSS
-    xrefi       nmos 10  2    1  pcin      IBIAS     AVSS
-    xsinkref    nmos 22  1.2  2  nsinkref  nsinkref  sinkrefsrc
-    xncasc      nmos 4   1    1  ncasc     ncasc     ncascsrc
-    xbysink     nmos 1   0.45 1  nsinkref  RST       nsink
-    xoffref     nmos 2   0.45 1  IBIAS     EN_B      AVSS
-    xoffsink    nmos 2   0.45 1  nsinkref  EN_B      AVSS
-    xoffncasc   nmos 2   0.45 1  ncasc     EN_B      AVSS
-    xlcasc      pmos 10  0.45 20 fc        pcasc     load
-    xload       pmos 10  1    40 load      pgate     AVDD
-    xcfswitch   pmos 10  0.45 20 cfgroup   MODE_B    FB
-    xrfswitch   pmos 10  0.45 10 rftap     MODE_B    FB
-    xcaddswitch pmos 10  0.45 20 IN        MODE_B    cadd
-    xpre        pmos 10  0.45 2  fc        PRE_B     FB
-    xpdiode     pmos 10  1    8  pbias     pbias     AVDD
-    xpsink      pmos 10  1    16 nsinkref  pbias     AVDD
-    xpcasc      pmos 10  1    8  ncasc     pgate     AVDD
-    xpcin       pmos 6   1    1  pcin      pcin      AVDD
-    xpcascref   pmos 8   1    1  pcascref  pcascref  AVDD
-    xcfidle     pmos 1   0.45 1  cfgroup   MODE      fc
-    xcaddidle   pmos 1   0.45 1  cadd      MODE      AVDD
-    xrst        pmos 1   0.45 1  fc        RST_B     FB
-    xrstdummy   pmos 0.5 0.45 1  FB        RST       FB
-    xclamp      pmos 4   0.45 1  fc        EN        AVDD
-    xbysinkp    pmos 1   0.45 1  nsinkref  RST_B     nsink
-    xbyload     pmos 1   0.45 1  pbias     RST_B     pgate
-    xbypcasc    pmos 0.5 0.45 1  pcascref  RST_B     pcasc
-    xoffpbias   pmos 2   0.45 1  pbias     EN        AVDD
-    xoffpcin    pmos 2   0.45 1  pcin      EN        AVDD
-    xoffpcasc   pmos 2   0.45 1  pcascref  EN        AVDD
+    xsink            nmos 22  1.2  72 1 fold      nsink     sinksrc
+    xcasc            nmos 10  0.45 10 1 fc        ncasc     fold
+    xfol             nmos 10  0.45 10 1 AVDD      fc        drv
+    xfolsink         nmos 10  2    40 1 drv       IBIAS     AVSS
+    xref             nmos 10  2    2  1 IBIAS     IBIAS     AVSS
+    xrefp            nmos 10  2    2  4 pbias     IBIAS     AVSS
+    xrefc            nmos 10  2    1  4 pcascref  IBIAS     AVSS
+    xrefi            nmos 10  2    1  1 pcin      IBIAS     AVSS
+    xrefiboost       nmos 10  2    1  3 refiboost IBIAS     AVSS
+    xrefiboostswitch nmos 4   0.45 1  1 pcin      PRE       refiboost
+    xsinkref         nmos 22  1.2  1  8 nsinkref  nsinkref  sinkrefsrc
+    xncasc           nmos 4   1    1  4 ncasc     ncasc     ncascsrc
+    xbysink          nmos 4   0.45 1  1 nsinkref  RST       nsink
+    xbysinkdummy     nmos 2   0.45 1  1 nsink     RST_B     nsink
+    xoffref          nmos 2   0.45 1  1 IBIAS     EN_B      AVSS
+    xoffsink         nmos 2   0.45 1  1 nsinkref  EN_B      AVSS
+    xoffncasc        nmos 2   0.45 1  1 ncasc     EN_B      AVSS
+    xlcasc           pmos 10  0.45 20 1 fc        pcasc     load
+    xload            pmos 10  1    40 1 load      pgate     AVDD
+    xcfswitch        pmos 10  0.45 20 1 cfgroup   MODE_B    FB
+    xrfswitch        pmos 10  0.45 10 1 rftap     MODE_B    FB
+    xcaddswitch      pmos 10  0.45 20 1 IN        MODE_B    cadd
+    xpre             pmos 10  0.45 2  1 fc        PRE_B     FB
+    xpdiode          pmos 10  1    8  4 pbias     pbias     AVDD
+    xpsink           pmos 10  1    8  8 nsinkref  pbias     AVDD
+    xpcasc           pmos 10  1    8  4 ncasc     pgate     AVDD
+    xpcin            pmos 6   1    1  1 pcin      pcin      AVDD
+    xpcinboost       pmos 6   1    1  3 pcinboost pcin      AVDD
+    xpcinboostswitch pmos 4   0.45 1  1 pcin      PRE_B     pcinboost
+    xpcascref        pmos 8   1    1  4 pcascref  pcascref  AVDD
+    xcfidle          pmos 1   0.45 1  1 cfgroup   MODE      fc
+    xcaddidle        pmos 1   0.45 1  1 cadd      MODE      AVDD
+    xrst             pmos 1   0.45 1  1 fc        RST_B     FB
+    xrstdummy        pmos 0.5 0.45 1  1 FB        RST       FB
+    xclamp           pmos 4   0.45 1  1 fc        EN        AVDD
+    xbysinkp         pmos 4   0.45 1  1 nsinkref  RST_B     nsink
+    xbysinkpdummy    pmos 2   0.45 1  1 nsink     RST       nsink
+    xbyload          pmos 4   0.45 1  1 pbias     RST_B     pgate
+    xbyloaddummy     pmos 2   0.45 1  1 pgate     RST       pgate
+    xbypcasc         pmos 2   0.45 1  1 pcascref  RST_B     pcasc
+    xbypcascdummy    pmos 1   0.45 1  1 pcasc     RST       pcasc
+    xoffpbias        pmos 2   0.45 1  1 pbias     EN        AVDD
+    xoffpcin         pmos 2   0.45 1  1 pcin      EN        AVDD
+    xoffpcasc        pmos 2   0.45 1  1 pcascref  EN        AVDD
 }
-foreach {name type w l nf drain gate source} $mosfets {
+array set units {}
+foreach {name type w l nf count drain gate source} $mosfets {
     set mosfet($name) [list $type $w $l $nf $drain $gate $source]
+    set units($name) $count
 }
 
 # the input transistor and its cascode, one row of 10 um fingers each
 for {set row 1} {$row <= 8} {incr row} {
     set mosfet(xin$row) {pmos 10 0.45 100 inputdrain IN AVDD}
+    set units(xin$row) 1
 }
 for {set row 1} {$row <= 2} {incr row} {
     set mosfet(xincasc$row) {pmos 10 0.45 100 fold pcin inputdrain}
+    set units(xincasc$row) 1
 }
 
 # nets that carry the bias and signal currents get wide straps and one stub every ten columns
@@ -248,7 +260,7 @@ proc mos_width {name} {
 
 set trunk_order {
     AVSS FB AVDD IN pcin pcasc pgate nsink ncasc inputdrain fold fc drv PZ cfgroup cadd rftap
-    IBIAS pbias pcascref nsinkref sinksrc ncascsrc sinkrefsrc load
+    IBIAS pbias pcascref nsinkref sinksrc ncascsrc sinkrefsrc load pcinboost refiboost
     EN EN_B RST RST_B MODE MODE_B PRE PRE_B
 }
 set ports {IN FB PZ AVDD AVSS IBIAS EN EN_B PRE PRE_B RST RST_B MODE MODE_B}
@@ -305,18 +317,27 @@ proc channel_nets {channel} {
     return $nets
 }
 
-# rows of transistors, bottoms aligned; returns the top of the row
+# rows of transistors, bottoms aligned; returns the top of the row. An entry name*n places n alike units
+# of the device side by side, each with its own ring.
 set row_x 0.0
 set device_gap 2.0
+array set placed {}
 
-proc mos_row {names channel y} {
-    global row_x device_gap
+proc mos_row {entries channel y} {
+    global row_x device_gap placed
     set x $row_x
     set top $y
-    foreach name $names {
+    foreach entry $entries {
+        lassign [split $entry *] name count
+        if {$count eq ""} {
+            set count 1
+        }
         lassign [mos_width $name] width height left bottom
-        draw_mos $name [expr {$x - $left}] [expr {$y - $bottom}] $channel
-        set x [expr {$x + $width + $device_gap}]
+        for {set unit 0} {$unit < $count} {incr unit} {
+            draw_mos $name [expr {$x - $left}] [expr {$y - $bottom}] $channel
+            set x [expr {$x + $width + $device_gap}]
+            incr placed($name)
+        }
         set top [expr {max($top, $y + $height)}]
     }
     return $top
@@ -441,14 +462,22 @@ proc draw_rhigh {chains guard x y up} {
     return [list [expr {$x + [lindex $bbox 2] - [lindex $bbox 0]}] [expr {$y + [lindex $bbox 3] - [lindex $bbox 1]}]]
 }
 
-# one rppd unit from a net to AVSS, the AVSS end tied to its own guard ring
-proc draw_rppd {net w l x y up} {
-    lassign [place_resistor [resistor_cell rppd $w $l 1] $x $y] cx cy bbox
+# parallel rppd units from a net to AVSS: top pads joined, each bottom pad tied to the row's own guard ring
+proc draw_rppd {net w l count x y up} {
+    lassign [place_resistor [resistor_cell rppd $w $l $count] $x $y] cx cy bbox
     set top [expr {$cy + $l / 2.0 + 0.24}]
     set bottom [expr {$cy - $l / 2.0 - 0.24}]
     set ring_y [expr {$cy + [lindex $bbox 1] + 0.46}]
     set width [expr {min($w, 2.0)}]
-    tie_to_ring $cx $bottom $ring_y $width
+    set pitch [expr {$w + 0.48}]
+    for {set index 0} {$index < $count} {incr index} {
+        tie_to_ring [expr {$cx + ($index - ($count - 1) / 2.0) * $pitch}] $bottom $ring_y $width
+    }
+    # the joint is as tall as the pads, which leaves no notch between them
+    if {$count > 1} {
+        set half [expr {($count - 1) / 2.0 * $pitch}]
+        hwire m2 $top [expr {$cx - $half}] [expr {$cx + $half}] 0.37
+    }
     terminal $up $net m2 $cx $top
     ring_to_avss $cx $cy $bbox $up
     return [list [expr {$x + [lindex $bbox 2] - [lindex $bbox 0]}] [expr {$y + [lindex $bbox 3] - [lindex $bbox 1]}]]
@@ -489,6 +518,42 @@ proc draw_cap {top_net bottom_net side x y down} {
     terminal $down $bottom_net m4 $bx [expr {$y - 1.5}]
     terminal $down $top_net m4 $tx [expr {$y - 2.6}]
     return [expr {$x + $side + 1.2}]
+}
+
+# cap_cmim units of 66.4 um in two columns of the given rows, from cadd (top plates) to AVDD. The bottom
+# plates of a column form one metal5 strip; the top plates join a TopMetal1 line in the gap between the
+# columns. Returns the top of the block.
+proc draw_cadd_block {x y rows down} {
+    set side 66.4
+    lassign [cap_cell $side] name
+    set cell [expr {$side + 1.2}]
+    set half [expr {$cell / 2.0}]
+    set gap 4.6
+    set pitch [expr {$cell + $gap}]
+    set line_x [expr {$x + $cell + $gap / 2.0}]
+    set top [expr {$y + $rows * $pitch - $gap}]
+    for {set column 0} {$column < 2} {incr column} {
+        set cx [expr {$x + $half + $column * $pitch}]
+        set tab_side [expr {$column ? -1 : 1}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set cy [expr {$y + $half + $row * $pitch}]
+            place $name $cx $cy
+            rect m6 [expr {$cx + $tab_side * ($side / 2.0 - 1.1)}] [expr {$cy - 1.0}] \
+                [expr {$line_x - $tab_side * 1.0}] [expr {$cy + 1.0}]
+        }
+        rect m5 [expr {$cx - $half}] $y [expr {$cx + $half}] $top
+
+        # AVDD taken down on the side of the line, clear of the switch row's stubs below
+        set bx [expr {$cx + $tab_side * ($half - 12.0)}]
+        bottom_plate_down $bx $y [expr {$y - 1.5}]
+        terminal $down AVDD m4 $bx [expr {$y - 1.5}]
+    }
+    set transition [expr {$y - 3.0}]
+    rect m6 [expr {$line_x - 1.0}] $transition [expr {$line_x + 1.0}] [expr {$cy + 1.0}]
+    topvia $line_x $transition
+    via 4 $line_x $transition
+    terminal $down cadd m4 $line_x $transition
+    return $top
 }
 
 # Cf and Cpz: 8 by 5 units in columns ABBAABBA (A for Cf, B for Cpz), inside a ring of shorted dummies.
@@ -634,7 +699,9 @@ capacitor_rows {
 }
 
 transistor_rows {
-    nmos_small {xref xrefp xrefc xrefi xsinkref xncasc xbysink xoffref xoffsink xoffncasc}
+    nmos_small {xrefp*2 xref xrefp*2 xrefc*4 xrefi xrefiboost*3 xrefiboostswitch xsinkref*8 xncasc*4
+                xbysink xbysinkdummy xoffref xoffsink xoffncasc}
+    pmos_mirror {xpsink*4 xpdiode*4 xpsink*4}
 }
 
 capacitor_rows {
@@ -654,8 +721,8 @@ lassign [draw_rhigh {pbias pgate pcascref pcasc} n $x $row_y resistors] x row_to
 set top [expr {max($top, $row_top)}]
 lassign [draw_rhigh {nsinkref nsink} none [expr {$x + 3.0}] $row_y resistors] x row_top
 set top [expr {max($top, $row_top)}]
-foreach {net w l} {sinksrc 10 7.7 sinkrefsrc 1 29.2 ncascsrc 1 59} {
-    lassign [draw_rppd $net $w $l [expr {$x + 3.0}] $row_y resistors] x row_top
+foreach {net w l count} {sinksrc 10 7.7 1 sinkrefsrc 1 29.2 4 ncascsrc 1 59 4} {
+    lassign [draw_rppd $net $w $l $count [expr {$x + 3.0}] $row_y resistors] x row_top
     set top [expr {max($top, $row_top)}]
 }
 set y [allocate resistors [channel_nets resistors] [expr {$top + 0.5}]]
@@ -663,13 +730,32 @@ set y [allocate resistors [channel_nets resistors] [expr {$top + 0.5}]]
 # signal rows, devices on FC first
 transistor_rows {
     nmos_large {xcasc xfol xsink xfolsink}
-    pmos_small {xrst xclamp xcfidle xrstdummy xcaddidle xpdiode xpsink xpcasc xpcin xpcascref
-                xbysinkp xbyload xbypcasc xoffpbias xoffpcin xoffpcasc}
+    pmos_small {xrst xclamp xcfidle xrstdummy xcaddidle xpcasc*4 xpcin xpcinboost*3 xpcinboostswitch xpcascref*4
+                xbysinkp xbysinkpdummy xbyload xbyloaddummy xbypcasc xbypcascdummy xoffpbias xoffpcin xoffpcasc}
     pmos_large {xlcasc xpre xcfswitch xrfswitch xcaddswitch xload}
+}
+set input_y $y
+transistor_rows {
     input1 xin1 input2 xin2 input3 xin3 input4 xin4 input5 xin5 input6 xin6 input7 xin7 input8 xin8
     cascode1 xincasc1 cascode2 xincasc2
 }
 set layout_top $y
+
+# the other half of the physics input capacitance, beside the input block, wired into the channel of
+# the cadd switch's row
+set block_x [expr {$row_x + [lindex [mos_width xin1] 0] + 4.0}]
+set block_top [draw_cadd_block $block_x [expr {$input_y + 4.0}] 3 pmos_large]
+if {$block_top > $layout_top} {
+    error "the cadd block reaches [snap $block_top] um, above the input block's [snap $layout_top] um"
+}
+
+# every unit of the device list placed
+foreach name [array names units] {
+    set count [expr {[info exists placed($name)] ? $placed($name) : 0}]
+    if {$count != $units($name)} {
+        error "$name: $count units placed, $units($name) in the device list"
+    }
+}
 
 # trunks: one vertical metal4 line for each net that reaches more than one channel, and each port
 
