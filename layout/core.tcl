@@ -655,9 +655,10 @@ proc draw_array {x y down} {
     return [expr {$y + 7 * $array_pitch - ($array_pitch - 19.4)}]
 }
 
-# floorplan: trunks at the left, then from the bottom the physics input capacitance, the bias rows, the
-# capacitor array, the resistors, the signal transistor rows and the input block, each with its own channel
-# of tracks. The rows on FC and cfgroup follow each other, so their trunks stay short.
+# floorplan: trunks at the left, then from the bottom half of the physics input capacitance, the bias rows,
+# the capacitor array, the resistors, the signal transistor rows and the input block, each with its own
+# channel of tracks, and the other half of the physics input capacitance beside the input block. The rows on
+# FC and cfgroup follow each other, so their trunks stay short.
 
 cellname create core
 load core
