@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work began. The table keeps each failing case that held for the plan,
 its severity, the fix in the channel (or the reason for none) and the run that covers it. Runs are
-the benches of ``signoff/arbpulse.toml``; every figure they give today is from the schematic.
+the benches of ``signoff/arbpulse.toml``, which simulate the drawn core's extraction with the other blocks as
+schematics; the README gives each figure with its run.
 
 .. list-table::
    :header-rows: 1
@@ -134,4 +135,65 @@ round, with the same columns. Figures are given in the README's results table, e
      - medium
      - Every residual and error figure is a magnitude. The case ``pulse_undershoot`` gives the pulse bench a
        known undershoot and expects a positive residual.
-     - tests: ``pulse_undershoot``; the model error waits for the model
+     - tests: ``pulse_undershoot``; ``model_peak_low`` for the model error
+
+Third round
+-----------
+
+With every row met on the drawn core, the plan for the stretch rows was reviewed by reading, and the channel
+was measured once more. The first row is from that measurement, the next five from the review, and the last
+two from trying the project as a new user would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The noise budget had no line for the bias. By ngspice's noise summary the bias block made 49.9 % of the
+       OUT noise power at tt in test mode at low gain (40.5 % at high gain), more than the input transistor.
+     - high
+     - The bias's output mirrors and the VREF replica's sinks take their gates through 2.4 MOhm and 2 pF
+       filters, charged from copies of the constant-gm branches and bypassed while RESET is high. The bias
+       now makes 6.0 % at low gain and 3.3 % at high gain.
+     - ``make noise_summary`` (datasheet, section Noise); noise: enc_test, enc_test_stretch
+   * - Holding the pad near its level through sleep with a replica fails while FC is clamped to AVDD.
+     - high
+     - Not needed: with the core's bias gates fast (next rows) the amplifier pulls a 120 pF pad to its level
+       through PRECHARGE within 0.4 us of the wake request, and FC stays clamped to AVDD in sleep.
+     - wake: the stretch wake rows on 120 pF at every corner; power: sleep_current in each mode
+   * - A filtered bias node outside a loop that releases with a 1 mV step moves OUT by 2 to 4 mV for several
+       us.
+     - high
+     - The bias's filters release at RESET's fall with dummy switches; their steps are 0.02 to 0.07 mV at
+       tt, ss_cold and ff_hot. The core's filters, which sit inside the charge loop, have half-size dummies.
+     - ``bias_release`` bench (no row); wake: ready_settled and ready_settled_board at every corner
+   * - The shaper's output-RC midpoint clamp opened through an RC delay after READY.
+     - high
+     - The clamp follows its own sequencer output, HOLD, which falls at 28 clocks, between RESET (20) and
+       READY (40). HOLD is a sixth level-shifted input of the channel.
+     - wake: ready_settled; sequencer bench
+   * - The start-up figure covered only the bias block, while the core's own bias gates took 0.13 to 0.21 us
+       more at ss_cold.
+     - medium
+     - The core's reference branches run at four times their current, and the input cascode's gate gets
+       three more units while PRECHARGE is high. The startup bench's figure includes the core's five bias
+       gates and every filtered bias output.
+     - startup: bias_startup at every corner
+   * - Physics Cf of 6 and 8 pF cannot keep Rf·Cf = Rpz·Cpz with 25 kOhm and 0.5 pF units.
+     - medium
+     - Waits for the Cf settings, which come after the drawn blocks.
+     - not built
+   * - In physics mode 1 mV of AVDD read as 38 fC of input charge, because the gate capacitance that
+       compensates the loop returned to AVSS while IN follows AVDD.
+     - high
+     - The compensation is twelve cap_cmim units returned to AVDD. The supply bench reads the input charge
+       across Cf against a known charge, and gives the OUT baseline, which follows AVDD by design, apart.
+     - supply: supply_step_physics, supply_1mhz_physics, supply_step_test, supply_1mhz_test at tt
+   * - On a fresh clone ``make pulse``, ``make supply`` and ``make block_power`` stopped for want of the
+       extracted core.
+     - medium
+     - Every make target that runs a channel bench depends on the extracted core.
+     - the README's commands on a fresh clone
