@@ -190,6 +190,29 @@ gain). The peaking time runs from 42.75 to 57.75 ns at the sign-off corners, at 
 of the window, and from 41.25 to 58.75 ns at the crossings, 1.25 ns inside. Test mode grows faster with the
 pad than physics mode, because its rise carries the capacitance on FC times Ct/Cf.
 
+Peaking margin at the crossings
+-------------------------------
+
+At the crossings the peaking ran from 41.25 ns (physics mode, low gain, 20 pF, slow_mos_fast_rc) to 58.75 ns
+(test mode, high gain, 120 pF, fast_hot_low and fast_mos_slow_rc), 1.25 ns inside the window at each end,
+against a goal of 1.5 ns. The spread of 17.5 ns was 0.5 ns too wide, so no shift of the passive nominal
+alone could meet the goal.
+
+Rb was not the lever. rsil sets the slowest crossing through its temperature coefficient (1.18 at 85 C on a
+typical sheet), but mixing rppd into Rb moved fast_mos_slow_rc up by as much as it moved fast_hot_low down.
+The input cascode's gate at four times its current (the wake-up boost held on) made test mode 1.0 ns faster
+on 20 pF and 1.5 ns on 120 pF, which narrowed its spread by only 0.5 ns for 75 uA (schematic, three
+crossings).
+
+The physics-mode delay that does not grow with the pad is set by the compensation on IN. Doubling it from
+six to twelve 66.4 um cap_cmim units moved every physics peak 1.5 ns later at tt on 20 and 120 pF and left
+test mode alone (schematic). Rb was then shortened from 567 to 546 um, which moves every peak about
+0.5 ns earlier. At the crossings on the extracted core, with the sequencer's new counts and the faster core
+bias, the peaking now runs from 41.75 to 55.75 ns in physics mode and from 41.75 to 58.25 ns in test mode,
+1.75 ns inside each end (``signoff sim crossings/arbpulse.toml pulse --corner
+slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc --at cdet=20p,120p``, 2026-12-21). The twelve units
+add 40 pF and 0.026 mm2 of cap_cmim, drawn beside the input block, where they add no height.
+
 Supply rejection in physics mode
 --------------------------------
 
@@ -426,3 +449,9 @@ delayed outputs the periodic probe sources also lost their breakpoints, and some
 A stand-in whose baseline settled with 3 us read its gain as unsettled, because the probe cycles, after
 sleeps of 1.35 us, start from another state than the baseline cycle, and the difference was counted in
 the probe heights. Each height is now taken from the response's own level at the probe.
+
+The wake bench first probed every 50 ns from 0.05 to 1.5 us with ten probe cycles in each mode, an 84 us
+transient that took about 390 s a run on the schematic core and would have doubled the bench's share of
+CI. It now has five cycles 3.1 us apart, which probe every 100 ns from 0.1 to 1.5 us in a 54 us transient,
+about 225 s a run on the schematic (ss_cold, 120 pF). READY's time and the baseline's are read from the
+waveform itself and are not gridded, and the gain settles 0.25 us or more before READY.
