@@ -167,7 +167,7 @@ two from trying the project as a new user would.
    * - A filtered bias node outside a loop that releases with a 1 mV step moves OUT by 2 to 4 mV for several
        us.
      - high
-     - The bias's filters release at RESET's fall with dummy switches; their steps are 0.02 to 0.07 mV at
+     - The bias's filters release at RESET's fall with dummy switches; their steps are 0.02 to 0.09 mV at
        tt, ss_cold and ff_hot. The core's filters, which sit inside the charge loop, have half-size dummies.
      - ``bias_release`` bench (no row); wake: ready_settled and ready_settled_board at every corner
    * - The shaper's output-RC midpoint clamp opened through an RC delay after READY.
