@@ -18,12 +18,12 @@ xdut in out avdd 0 dvdd enable precharge reset hold mode gain arbpulse
 xdrive_hold hold hold_in dvdd_drive 0 sg13g2_buf_1
 
 .control
-save v(wake) v(enable) v(precharge) v(reset) v(ready) v(out)
+save v(wake) v(enable) v(precharge) v(reset) v(hold) v(ready) v(out)
 tran 1n 3.5u 0 2n
-linearize v(wake) v(enable) v(precharge) v(reset) v(ready) v(out)
+linearize v(wake) v(enable) v(precharge) v(reset) v(hold) v(ready) v(out)
 let time_us = time*1e6
 setscale time_us
 set wr_singlescale
 set wr_vecnames
-wrdata wake_trace.txt v(wake) v(enable) v(precharge) v(reset) v(ready) v(out)
+wrdata wake_trace.txt v(wake) v(enable) v(precharge) v(reset) v(hold) v(ready) v(out)
 .endc
