@@ -52,16 +52,17 @@ peaking and residual, which the passive crossings move most. The noise, linearit
 benches are not run at the crossings.
 
 The figures below are from the drawn core's merged extraction with the other blocks as schematics, from the
-run of 2026-12-21 on the present design, with the core's sink at 1.2 um for the open-loop gain. It took
-8.2 minutes on 3 cores (24 CPU minutes)::
+run of 2026-12-21 on the present design: the bias's filtered outputs, the wake sequence of 40 clocks with
+its faster core bias, and the physics compensation of twelve cap_cmim units returned to AVDD. It took
+8.4 minutes on 4 cores (30 CPU minutes)::
 
-    make crossings CROSSING_JOBS=3
+    make crossings CROSSING_JOBS=4
 
 which runs::
 
     signoff sim crossings/arbpulse.toml loop startup pulse \
         --corner slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc --at cdet=20p,120p \
-        --samples 0 -j 3 --out build/crossings
+        --samples 0 -j 4 --out build/crossings
 
 The figures are in ``build/crossings/spec``, with the judged rows in ``table.md``. The make target fails
 whenever a row is missed or not measured, as it does today (below).
@@ -82,61 +83,61 @@ Peaking is given at low and high gain, residuals at low and high gain.
      - Residual test (%)
      - Double shower (%)
    * - slow_cold, 20 pF
-     - 136.8
+     - 137.3
+     - 43.25, 44.25
      - 42.25, 43.25
-     - 43.25, 43.75
-     - 1.15, 1.20
-     - 1.12, 1.07
+     - 1.15, 1.23
+     - 1.05, 1.00
      - 0.41
    * - slow_cold, 120 pF
-     - 135.8
-     - 45.25, 46.25
-     - 49.75, 50.75
-     - 1.24, 1.28
-     - 1.81, 1.75
+     - 135.9
+     - 46.25, 47.25
+     - 49.25, 50.25
+     - 1.23, 1.31
+     - 1.58, 1.53
      - 0.42
    * - fast_hot_low, 20 pF
-     - 119.4
-     - 51.25, 51.75
+     - 120.7
      - 51.75, 52.25
-     - 2.01, 2.24
-     - 2.03, 1.96
-     - 0.25
+     - 50.75, 51.75
+     - 1.96, 2.27
+     - 1.86, 1.79
+     - 0.19
    * - fast_hot_low, 120 pF
-     - 118.7
-     - 53.75, 54.75
-     - 58.25, 58.75
-     - 2.14, 2.35
-     - 3.05, 2.97
-     - 0.26
+     - 119.8
+     - 54.75, 55.25
+     - 57.75, 58.25
+     - 2.08, 2.37
+     - 2.64, 2.56
+     - 0.20
    * - slow_mos_fast_rc, 20 pF
-     - 130.4
-     - 41.25, 42.25
-     - 42.25, 42.75
-     - 0.76, 0.89
-     - 0.77, 0.74
-     - 0.49
+     - 131.5
+     - 41.75, 42.25
+     - 41.75, 42.25
+     - 0.75, 0.96
+     - 0.72, 0.69
+     - 0.48
    * - slow_mos_fast_rc, 120 pF
-     - 129.5
-     - 44.25, 44.75
-     - 48.75, 49.25
-     - 0.83, 0.96
-     - 1.59, 1.55
-     - 0.57
+     - 130.4
+     - 44.75, 45.25
+     - 48.25, 48.75
+     - 0.82, 1.03
+     - 1.44, 1.40
+     - 0.55
    * - fast_mos_slow_rc, 20 pF
-     - 127.1
-     - 51.25, 52.25
-     - 51.25, 52.25
-     - 2.83, 3.00
-     - 2.84, 2.75
-     - 0.16
+     - 128.2
+     - 51.75, 52.75
+     - 50.75, 51.75
+     - 2.79, 3.01
+     - 2.69, 2.59
+     - 0.15
    * - fast_mos_slow_rc, 120 pF
-     - 126.5
-     - 54.25, 55.25
-     - 57.75, 58.75
-     - 2.98, 3.11
-     - 3.59, 3.50
-     - 0.16
+     - 127.3
+     - 54.75, 55.75
+     - 57.25, 58.25
+     - 2.94, 3.13
+     - 3.25, 3.15
+     - 0.15
 
 The ratio of Rf·Cf to Rpz·Cpz read from the devices is 1.000 at every crossing in both modes. The active
 delay behind each peaking time is tabled in the failures document.
@@ -160,112 +161,122 @@ Phase margins are in degrees. The shaper's margin is given at low and high gain.
      - Preamp gain (dB)
    * - slow_cold, 20 pF
      - 72.6
-     - 85.8
-     - 63.6
-     - 85.8
-     - 91.1, 102.5
-     - 64.5
-     - 71.5
+     - 91.1
+     - 62.9
+     - 90.9
+     - 91.0, 102.4
+     - 64.6
+     - 71.4
      - 83.4
    * - slow_cold, 120 pF
-     - 91.6
-     - 87.7
-     - 67.9
-     - 87.3
-     - 91.1, 102.5
-     - 64.5
-     - 71.5
+     - 91.5
+     - 95.6
+     - 67.7
+     - 94.7
+     - 91.0, 102.4
+     - 64.6
+     - 71.4
      - 83.4
    * - fast_hot_low, 20 pF
-     - 73.7
-     - 91.2
-     - 62.0
-     - 91.1
+     - 73.6
+     - 103.0
+     - 61.2
+     - 102.7
      - 89.5, 102.5
      - 60.2
      - 70.2
      - 81.5
    * - fast_hot_low, 120 pF
-     - 92.3
-     - 87.6
-     - 66.5
-     - 87.2
+     - 92.2
+     - 94.4
+     - 65.8
+     - 93.4
      - 89.5, 102.5
      - 60.2
      - 70.2
      - 81.5
    * - slow_mos_fast_rc, 20 pF
-     - 74.3
-     - 81.3
-     - 65.4
-     - 81.3
+     - 74.2
+     - 83.2
+     - 64.7
+     - 83.1
      - 89.2, 99.0
      - 59.5
      - 68.1
-     - 81.1
+     - 81.2
    * - slow_mos_fast_rc, 120 pF
-     - 93.1
-     - 88.2
-     - 67.9
-     - 87.9
+     - 92.9
+     - 94.7
+     - 67.3
+     - 93.7
      - 89.2, 99.0
      - 59.5
      - 68.1
-     - 81.1
+     - 81.2
    * - fast_mos_slow_rc, 20 pF
      - 71.7
-     - 89.3
-     - 57.9
-     - 89.2
-     - 91.6, 106.6
+     - 106.0
+     - 57.2
+     - 105.5
+     - 91.6, 106.5
      - 65.7
      - 74.0
-     - 85.8
+     - 85.7
    * - fast_mos_slow_rc, 120 pF
      - 90.6
-     - 86.3
-     - 66.9
-     - 85.9
-     - 91.6, 106.6
+     - 92.8
+     - 66.3
+     - 91.8
+     - 91.6, 106.5
      - 65.7
      - 74.0
-     - 85.8
+     - 85.7
 
 Every operating point of the loop bench converged at every crossing.
 
 Start-up bench
 --------------
 
+The figure is the time to every bias output and every bias gate of the core within 1 % of its level, with
+PRECHARGE and RESET closed as at a wake-up.
+
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - ENABLE to bias settled (ns)
-     - Supply ramp to bias settled (ns)
+     - ENABLE to bias settled, 20 pF (ns)
+     - ENABLE to bias settled, 120 pF (ns)
+     - Supply ramp to bias settled, 20 and 120 pF (ns)
    * - slow_cold
-     - 182.1
-     - 1035
+     - 380.6
+     - 455.9
+     - 1113, 1155
    * - fast_hot_low
-     - 165.8
-     - 1032
+     - 290.4
+     - 278.6
+     - 1093, 1093
    * - slow_mos_fast_rc
-     - 182.7
-     - 1023
+     - 276.2
+     - 390.8
+     - 1084, 1110
    * - fast_mos_slow_rc
-     - 56.8
-     - 1046
+     - 318.2
+     - 314.6
+     - 1108, 1108
 
-The pad does not change the start-up figures by more than 1 ns.
+The core's gates settle once the amplifier has pulled the pad to its level through PRECHARGE, so a larger pad
+lengthens the figure at the slow crossings. At slow_cold on 120 pF it is 455.9 ns against the row's 500 ns.
 
 Rows missed at the crossings
 ----------------------------
 
 - main_gain_typical is a row of the typical corner alone, but the run judges it at the crossings too, because
-  ``--corner`` replaces every row's corners. At fast_hot_low it gives 119.4 mV (20 pF) and 118.7 mV (120 pF)
+  ``--corner`` replaces every row's corners. At fast_hot_low it gives 120.7 mV (20 pF) and 119.8 mV (120 pF)
   against its 120 to 147 mV. main_gain_corners, the row that spans the corners, holds there (107 to 160 mV).
 
-Every other row run here is met at every crossing, preamp_gain among them (81.1 to 85.8 dB against at
-least 80 dB, lowest at slow_mos_fast_rc).
+Every other row run here is met at every crossing, preamp_gain among them (81.2 to 85.7 dB against at
+least 80 dB, lowest at slow_mos_fast_rc). The peaking lies 1.75 ns inside the window at both ends, from
+41.75 ns (slow_mos_fast_rc, 20 pF) to 58.25 ns (fast_hot_low, 120 pF, test mode at high gain).
 
 Earlier runs
 ------------
@@ -277,6 +288,9 @@ brought the peaking back inside the window and the gain there to 119 mV (failure
 peaking over the pad range). A second run, on the core before its sink was lengthened, gave the same
 peaking and residual figures within 0.5 ns and 0.1 %, and a preamplifier gain of 77.2 to 81.4 dB. A third,
 on a core whose load mirror was lengthened too (a design set aside for its wake-up, failures document),
-gave 80.1 to 84.6 dB.
+gave 80.1 to 84.6 dB. The run before the present one, on the core with the 1.2 um sink and the six-unit
+physics compensation, gave peaking from 41.25 to 58.75 ns, 1.25 ns inside the window (failures document,
+section on the peaking margin at the crossings).
+
 The crossing corners are not rows of the sign-off configuration, because a
 corner there runs every row of the specification, and four more corners would more than double the CI time.

@@ -5,12 +5,12 @@ arbpulse is one power-pulsed charge-sensitive readout channel for a DC-coupled s
 a luminosity calorimeter. A folded-cascode charge amplifier integrates the pad's charge on a switched feedback
 capacitor Cf, a pole-zero network takes the preamplifier's Rf·Cf tail out of the signal, a first-order CR-RC
 shaper forms a pulse that peaks in 40 to 60 ns, and a buffer drives the 2 pF sampling capacitor of a later
-ADC. The bias is switched off between bunch trains, and the channel is ready 2.4 us after a wake request.
+ADC. The bias is switched off between bunch trains, and the channel is ready 1.0 us after a wake request.
 
 The channel is built at transistor level in IHP SG13G2. Every analog device is an sg13_hv MOS or a kit
 passive, at AVDD = 3.0 to 3.6 V and -20 to 85 C. The wake sequencer is SystemVerilog, for synthesis onto
-sg13g2_stdcell at DVDD = 1.08 to 1.32 V. The core is drawn (0.30 mm2, described in the document "Layout of the core"), and
-the other blocks are schematics.
+sg13g2_stdcell at DVDD = 1.08 to 1.32 V. The core is drawn (0.33 mm2, described in the document "Layout of the
+core"), and the other blocks are schematics.
 
 Block diagram
 -------------
@@ -20,18 +20,19 @@ Block diagram
             +---------------------------- core ----------------------------+
      pad    |  folded cascode --FC--> NMOS follower --DRV--> Rpz || Cpz     |--PZ--+
     --o-----+-IN  (8000 um PMOS)                                            |      |
-      |     |  FB--Cf, Rf switched by MODE, 38 pF onto IN in physics mode,  |      |
-     Cdet   |  precharge, reset, sleep clamp                                |      |
+      |     |  FB--Cf, Rf switched by MODE, 80 pF to AVDD onto IN in        |      |
+     Cdet   |  physics mode, precharge, reset, sleep clamp                  |      |
       |     +---------------------------------------------------------------+      |
      AVDD                                                                          v
             +--------------------- shaper ------------------------+ SOUT +-- buffer --+  OUT
             |  Ri -> SUM, inverting OTA at VREF, Rs || Cs,         |----->| OTA       |--+--> 2 pF
             |  then Rb into a MOS gate capacitance (the RC)        |      | follower  |
-            |  switched by GAIN, reset, sleep clamp                |      +-----------+
+            |  switched by GAIN, reset, sleep clamp, midpoint hold |      +-----------+
             +------------------------------------------------------+
 
-     bias: constant-gm reference, mirrors, VREF replica     levelshift x5: ENABLE PRECHARGE RESET MODE GAIN
-     wake sequencer: CLK, RST_N, WAKE in; ENABLE, PRECHARGE, RESET, READY out
+     bias: constant-gm reference, filtered mirrors, VREF replica
+     levelshift x6: ENABLE PRECHARGE RESET HOLD MODE GAIN
+     wake sequencer: CLK, RST_N, WAKE in; ENABLE, PRECHARGE, RESET, HOLD, READY out
 
 Each block is one subcircuit under ``ip/`` (core, shaper, buffer, bias, levelshift), and the channel top
 ``arbpulse`` wires them. Each feedback amplifier brings its loop out to a pair of ports (IN and FB, VG and
@@ -77,7 +78,11 @@ Ports
    * - RESET
      - input
      - DVDD logic
-     - 1: Cf, Rs and Cs shorted
+     - 1: Cf, Rs and Cs shorted, the bias filters bypassed
+   * - HOLD
+     - input
+     - DVDD logic
+     - 1: midpoint of the shaper's output RC held at AVDD
    * - MODE
      - input
      - DVDD logic
@@ -88,7 +93,7 @@ Ports
      - 1: shaper gain doubled
 
 The wake sequencer has the inputs CLK (40 MHz), RST_N (asynchronous, active low) and WAKE, and drives
-ENABLE, PRECHARGE, RESET and READY. MODE and GAIN are static.
+ENABLE, PRECHARGE, RESET, HOLD and READY. MODE and GAIN are static.
 
 Supply and pad return
 ---------------------
@@ -96,7 +101,8 @@ Supply and pad return
 The input transistor's source is AVDD, so IN follows AVDD. The pad's capacitance must therefore return to
 AVDD at the decoupling, not to AVSS. Returned to AVSS, a 120 pF pad would take 120 fC of input charge for
 each mV of AVDD. The OUT baseline follows AVDD too, by about 0.8 mV per mV. The source resistance of at most
-0.1 Ohm keeps the 7 mA step of a wake-up to about 0.7 mV of AVDD with any decoupling in the range above.
+0.1 Ohm keeps the 8 mA step of a wake-up to about 0.8 mV of AVDD with any decoupling in the range above.
+The physics-mode compensation on IN returns to AVDD too, for the same reason.
 Every bench feeds the channel through 0.1 Ohm with 1 nF of decoupling and the pad returned to AVDD, and the
 wake rows are also run with 10 uF on a 120 pF pad.
 
@@ -124,45 +130,50 @@ keeps their time constant and doubles the shaper's gain.
      - 25 kOhm
      - 6 pC
      - 3 pC
-     - 128.7 mV/pC
-     - 258.0 mV/pC
+     - 129.6 mV/pC
+     - 259.8 mV/pC
    * - test (MODE = 0)
      - 0.5 pF
      - 500 kOhm
      - 300 fC
      - 150 fC
-     - 2.488 mV/fC
-     - 4.988 mV/fC
+     - 2.538 mV/fC
+     - 5.088 mV/fC
 
 The gains are from the shapes bench (``make plots``) of 2026-12-21 at tt on a 100 pF pad, on the extracted
-core of commit b379604, at 1 pC in physics mode and 100 fC in test mode. A muon of 4 fC gives about 10 mV at
-OUT in test mode at low gain. At typical on 100 pF the channel peaks 48.75 ns (physics, low gain), 49.75 ns
-(physics, high gain), 52.25 ns (test, low gain) and 52.75 ns (test, high gain) after the centre of the
-charge, in the pulse bench of the sign-off run (section Specification and results).
+core of commit 7fdfcbd, at 1 pC in physics mode and 100 fC in test mode. A muon of 4 fC gives about 10 mV at
+OUT in test mode at low gain. At typical on 100 pF the same runs peak 49.25 ns (physics, low gain),
+50.25 ns (physics, high gain), 51.75 ns (test, low gain) and 52.25 ns (test, high gain) after the centre of
+the charge.
 
 Sleep and wake
 --------------
 
-In sleep ENABLE is low and the bias is off, and PRECHARGE and RESET are closed. Clamps hold FC, and through the
-switches IN, at AVDD, so the input transistor is off and the pad's leakage flows to AVDD. The sleep current
-from all supplies is 0.115 uA at worst.
+In sleep ENABLE is low and the bias is off, and PRECHARGE, RESET and HOLD are high. Clamps hold FC, and through
+the switches IN, at AVDD, so the input transistor is off and the pad's leakage flows to AVDD. SOUT and the
+midpoint of the shaper's output RC are held at AVDD too. The sleep current from all supplies is given in
+section Specification and results.
 
 A wake request on WAKE starts the sequence below, counted in clocks of 40 MHz after the request.
 
 ======= ======= ===============================================================================
 Clock   Time    Event
 ======= ======= ===============================================================================
-1       25 ns   ENABLE rises, the clamps open and the bias starts, settling within 188 ns
-24      0.6 us  PRECHARGE opens; the small reset switch keeps Cf shorted
-48      1.2 us  RESET opens
-96      2.4 us  READY rises
+1       25 ns   ENABLE rises, the clamps open and the bias starts; the amplifier pulls the pad to its
+                level through the wide PRECHARGE switch
+16      0.4 us  PRECHARGE opens; the small reset switch keeps Cf shorted
+20      0.5 us  RESET opens, and the bias filters of the bias block and the core leave their bypass
+28      0.7 us  HOLD falls and releases the midpoint of the shaper's output RC
+40      1.0 us  READY rises
 ======= ======= ===============================================================================
 
-The counts are parameters of the sequencer. The wake figure of the specification is the latest of READY,
-the OUT baseline within 2 mV of its settled level and the gain within 2 % of its settled value, and every
-probe outside those limits at or after READY is counted by the rows ready_settled and ready_settled_board.
-The channel settles before READY at every corner, so the wake figure is set by READY. OUT is not valid
-before READY (section Curves, wake-up).
+The counts are parameters of the sequencer. While RESET is high the core's reference branches run at four
+times their current and the input cascode's gate has three more units until PRECHARGE opens, so every bias
+gate of the core follows ENABLE within the start-up figure. The wake figure of the specification is the
+latest of READY, the OUT baseline within 2 mV of its settled level and the gain within 2 % of its settled
+value, and every probe outside those limits at or after READY is counted by the rows ready_settled and
+ready_settled_board. The channel settles before READY at every corner, pad and decoupling, so the wake
+figure is set by READY. OUT is not valid before READY (section Curves, wake-up).
 
 Specification and results
 -------------------------
@@ -419,6 +430,62 @@ In physics mode 38 pF of gate capacitance that compensates the charge loop is sw
 AVSS, so it takes about 38 fC for each mV of AVDD. Against the physics full scale of 6 pC that is 0.6 % for
 each mV, and a supply that moves by more than a few mV within a shaping time must be avoided in physics mode.
 
+Noise
+-----
+
+The ENC in test mode is given in section Specification and results. The noise summary (``make
+noise_summary``) runs ngspice's noise analysis with a summary point at tt on a 100 pF pad in test mode, sums
+the output noise power of every noise source by block, and prints each block's share with the ENC. The
+input transistor is found by its gate on the core's port IN. Both runs are from 2026-12-21 on the extracted
+core: "before" on the design of commit 5bdae74, "after" on that of commit 7fdfcbd.
+
+================== ========== =========== ========= ==========
+Block              Before low Before high After low After high
+================== ========== =========== ========= ==========
+input transistor   31.57 %    41.18 %     60.05 %   67.53 %
+rest of the core   11.02 %    14.51 %     20.50 %   23.27 %
+bias               49.94 %    40.47 %     5.81 %    3.11 %
+shaper             4.45 %     2.78 %      8.23 %    4.45 %
+buffer             2.95 %     0.98 %      5.30 %    1.51 %
+level shifters     0.003 %    0.0003 %    0.005 %   0.0005 %
+fixture            0.058 %    0.076 %     0.107 %   0.121 %
+ENC                0.463 fC   0.401 fC    0.338 fC  0.316 fC
+================== ========== =========== ========= ==========
+
+Before, the constant-gm core of the bias reached OUT through every copy of its currents and through VREF.
+The bias's output mirrors and the VREF replica's sinks now take their gates through filters of 2.4 MOhm and
+2 pF (33 kHz at tt), charged from copies of the constant-gm branches and bypassed while RESET is high. Their
+release at RESET's fall steps the filtered gates by 0.02 to 0.09 mV at tt, ss_cold and ff_hot (bias_release
+bench, same design). The rest of the core, mostly its cascodes, sink and load, makes 20.5 to 23.3 % of the
+output noise power, more than the 15 % that the plan gives any block other than the input transistor.
+
+Overload
+--------
+
+After a charge of ten times full scale (60 pC in physics mode, 3 pC in test mode, low gain) the channel reads
+a probe at each of the next six bunches with the errors below, each the difference of OUT at the probe's peak
+from the same probe without the overload, in % of the probe alone (overload bench, ``make overload``, tt,
+100 pF pad, 2026-12-21, extracted core of commit 7fdfcbd). The probes are 1 pC in physics mode and 50 fC in
+test mode.
+
+======= ======= ============= ============
+Bunch   Time    Physics, 1 pC Test, 50 fC
+======= ======= ============= ============
+1       330 ns  698.8 %       660.8 %
+2       660 ns  48.9 %        396.9 %
+3       990 ns  8.1 %         17.8 %
+4       1.32 us 6.2 %         8.0 %
+5       1.65 us 5.1 %         5.1 %
+6       1.98 us 4.2 %         3.7 %
+======= ======= ============= ============
+
+An overload saturates the preamplifier and the shaper, so the first bunches after it are lost. What is left
+after a microsecond is a tail of a few percent of the probe that decays over microseconds. In a run of the
+same bench on the design before the bias filters and HOLD, with the shaper's nodes saved, the midpoint of the
+output RC rose 0.8 V above AVDD while SOUT was clipped high and returned through its 100 kOhm, so the RC
+time constant stayed off for microseconds. Data taken within 2 us of a charge of ten times full scale must
+be discarded.
+
 Power per block
 ---------------
 
@@ -465,22 +532,23 @@ sign-off, with the other blocks as schematics. The date in each title is that of
 
    Peak at OUT against charge from 0.1 to 6 pC in physics mode at low gain (transfer bench, which runs the
    linearity bench of the row nonlinearity_physics, tt, 2026-12-21, extracted core). The deviation from
-   the least-squares line is given in % of the 6 pC peak. Its largest magnitude, 0.087 % at 6 pC, is the
+   the least-squares line is given in % of the 6 pC peak. Its largest magnitude, 0.102 % at 6 pC, is the
    row's figure at tt.
 
 .. figure:: enc_pad.png
    :alt: ENC in test mode against pad capacitance at low and high gain
 
    ENC in test mode against the pad capacitance at typical (enc_pad bench, tt, 2026-12-21, extracted core),
-   from 0.300 fC on 20 pF to 0.510 fC on 120 pF at low gain and 0.217 to 0.452 fC at high gain. The bench
+   from 0.174 fC on 20 pF to 0.384 fC on 120 pF at low gain and 0.130 to 0.364 fC at high gain. The bench
    measures as the noise bench does, and its 100 pF points equal that bench's figures at tt and 27 C.
 
 .. figure:: wake.png
-   :alt: WAKE, ENABLE, PRECHARGE, RESET, READY and OUT over one wake-up
+   :alt: WAKE, ENABLE, PRECHARGE, RESET, HOLD, READY and OUT over one wake-up
 
    One wake-up in physics mode at low gain on a 100 pF pad, with a 1 pC charge at 3 us (wake_trace bench, tt,
-   2026-12-21, extracted core). WAKE rises at 0.11 us. OUT leaves AVSS when ENABLE rises, stays about 0.45 V
-   above its baseline while RESET is closed, and settles to its baseline after RESET opens.
+   2026-12-21, extracted core). WAKE rises at 0.11 us and READY at 1.10 us. OUT leaves AVSS when ENABLE
+   rises, stays about 0.45 V above its baseline while RESET is closed, and settles to its baseline after
+   RESET opens.
 
 .. figure:: core_layout.png
    :alt: the drawn core

@@ -85,9 +85,11 @@ the card. It prints no figures, and its logs stay in the run folder.
      - Block run
      - Measure
    * - ``vlogic``, ``tau_bias``
-     - bias, woken from sleep, outputs held at 1 V
-     - DVDD of the corner; time from ENABLE to 1 - 1/e of the core's settled bias current. The currents and
-       VREF feed the other decks.
+     - bias, woken from sleep, RESET high, outputs held at 1 V
+     - DVDD of the corner; the time from ENABLE until the core's bias current stays within 1 % of its
+       settled value, over ln(100), so that one pole settles when the block does. The block's current
+       approaches its level faster than one pole, and a constant taken at 1 - 1/e left the model's pad
+       0.6 mV short of its level when RESET opened. The currents and VREF feed the other decks.
    * - ``vin_drop``, ``fc_drop``, ``drv_drop``, ``rpz``, ``cpz``
      - core, fed by the bias current, 100 pF pad to AVDD, PZ open
      - awake operating point; Rpz and Cpz as the devices' own values

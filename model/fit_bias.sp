@@ -26,10 +26,13 @@ meas tran ibcore find i(vcore) at=1.4u
 meas tran ibshaper find i(vshaper) at=1.4u
 meas tran ibbuffer find i(vbuffer) at=1.4u
 meas tran vref find v(vref) at=1.4u
-* the wake time constant of the model: the core's current at 1 - 1/e of its settled value
-let core_level = ibcore*(1 - exp(-1))
-meas tran core_rise when i(vcore)=core_level rise=1
-let tau_bias = core_rise - 100.5n
+* The wake time constant of the model puts the core's current within 1 % of its settled value when the
+* block's does. Taken at 1 - 1/e, it left the model's pad 0.6 mV short of its level when RESET opened,
+* because the block's current approaches its level faster than one pole would.
+let core_error = abs(i(vcore)/ibcore - 1)
+let core_inside = 0
+meas tran core_inside when core_error=0.01 cross=last
+let tau_bias = (core_inside - 100.5n)/ln(100)
 print tau_bias
 if tau_bias <= 0 or ibcore <= 0 or ibshaper <= 0 or ibbuffer <= 0
   echo "error: a bias figure of the fit is out of range"

@@ -6,27 +6,28 @@ in a luminosity calorimeter. It is built at transistor level in IHP SG13G2 with 
 pole-zero network, a first-order CR-RC shaper and a buffer that drives the 2 pF sampling capacitor of a
 later ADC. Pole-zero cancellation takes the preamplifier's Rf·Cf tail out of the pulse, so the baseline
 returns with the shaper's own time constants. That is what lets the bias be switched off between bunch
-trains and the channel wake within 3 us.
+trains and the channel wake within 1 us.
 
 ```
          +---------------------------- core ----------------------------+
   pad    |  folded cascode --FC--> NMOS follower --DRV--> Rpz || Cpz     |--PZ--+
  --o-----+-IN  (8000 um PMOS)                                            |      |
-   |     |  FB--Cf, Rf switched by MODE, 38 pF onto IN in physics mode,  |      |
-  Cdet   |  precharge, reset, sleep clamp                                |      |
+   |     |  FB--Cf, Rf switched by MODE, 80 pF to AVDD onto IN in        |      |
+  Cdet   |  physics mode, precharge, reset, sleep clamp                  |      |
    |     +---------------------------------------------------------------+      |
   AVDD                                                                          v
          +--------------------- shaper ------------------------+ SOUT +-- buffer --+  OUT
          |  Ri -> SUM, inverting OTA at VREF, Rs || Cs,         |----->| OTA       |--+--> 2 pF
          |  then Rb into a MOS gate capacitance (the RC)        |      | follower  |
-         |  switched by GAIN, reset, sleep clamp                |      +-----------+
+         |  switched by GAIN, reset, sleep clamp, midpoint hold |      +-----------+
          +------------------------------------------------------+
 
-  bias: constant-gm reference, mirrors, VREF replica     levelshift x5: ENABLE PRECHARGE RESET MODE GAIN
-  wake sequencer (SystemVerilog): CLK, RST_N, WAKE in; ENABLE, PRECHARGE, RESET, READY out
+  bias: constant-gm reference, filtered mirrors, VREF replica
+  levelshift x6: ENABLE PRECHARGE RESET HOLD MODE GAIN
+  wake sequencer (SystemVerilog): CLK, RST_N, WAKE in; ENABLE, PRECHARGE, RESET, HOLD, READY out
 ```
 
-The core is drawn (`layout/core.tcl`, 0.30 mm2) and every channel bench simulates its extraction. The other
+The core is drawn (`layout/core.tcl`, 0.33 mm2) and every channel bench simulates its extraction. The other
 blocks are schematics. The layout is described in `doc/layout.rst`.
 
 The datasheet, `doc/datasheet.rst`, gives the ports, modes, wake sequence, every row with its figure, the
@@ -111,17 +112,18 @@ and stand with their figures in `signoff/pending`.
 | DVDD | supply | 1.08 to 1.32 V | low side of the level shifters |
 | ENABLE | input | DVDD logic | 1: bias on, clamps open |
 | PRECHARGE | input | DVDD logic | 1: wide switch from FC to IN closed |
-| RESET | input | DVDD logic | 1: Cf, Rs and Cs shorted |
+| RESET | input | DVDD logic | 1: Cf, Rs and Cs shorted, the bias filters bypassed |
+| HOLD | input | DVDD logic | 1: midpoint of the shaper's output RC held at AVDD |
 | MODE | input | DVDD logic | 1: physics (Cf 10 pF, full scale 6 pC), 0: test (Cf 0.5 pF, 300 fC) |
 | GAIN | input | DVDD logic | 1: shaper gain doubled |
 
-The wake sequencer (`rtl/wake_sequencer.sv`) raises ENABLE one clock after WAKE, opens PRECHARGE at 24
-clocks, RESET at 48 and raises READY at 96 (2.4 us at 40 MHz). The counts are parameters, and RST_N is an
-asynchronous active-low reset.
+The wake sequencer (`rtl/wake_sequencer.sv`) raises ENABLE one clock after WAKE, opens PRECHARGE at 16
+clocks, RESET at 20, lowers HOLD at 28 and raises READY at 40 (1.0 us at 40 MHz). The counts are parameters,
+and RST_N is an asynchronous active-low reset.
 
 IN follows AVDD, because the input transistor's source is AVDD, so the pad must return to AVDD: returned to AVSS,
 a 120 pF pad would take 120 fC for each mV of AVDD. The OUT baseline moves about 0.8 mV per mV of AVDD, and the
-0.1 Ohm bound keeps the 7 mA wake step to about 0.7 mV of AVDD with any decoupling, from 1 nF on the die with no
+0.1 Ohm bound keeps the 8 mA wake step to about 0.8 mV of AVDD with any decoupling, from 1 nF on the die with no
 board capacitor to an ordinary 10 uF ceramic. The benches use this model (1 nF by default) and run the wake rows
 at both ends.
 
@@ -147,7 +149,7 @@ must be avoided in physics mode.
 | `model/` | the channel's Verilog-A model, its fit to the blocks, the model bench and the pile-up train |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints, one-corner timing and the antenna check |
 | `layout/` | the core's Magic script, the resistor implants, the merge and naming of the extraction, the picture |
-| `benches/` | the ngspice benches: pulse, linearity, noise, wake, power, loop, startup, supply, passive, core_loop, the datasheet's block_power, shapes, transfer, enc_pad and wake_trace, and the fixture that they share; the sequencer's command bench, reset test and deck around the channel model |
+| `benches/` | the ngspice benches: pulse, linearity, noise, wake, power, loop, startup, supply, passive, core_loop, the datasheet's block_power, shapes, transfer, enc_pad, wake_trace, noise_summary (with its Tcl measure), bias_release and overload, and the fixture that they share; the sequencer's command bench, reset test and deck around the channel model |
 | `signoff/` | the sign-off configurations of the channel and the drawn core, the locked limits and the open items |
 | `crossings/` | the configuration of the crossings run |
 | `tests/` | measurement tests on behavioural stand-ins (`tests/cases`), planted faults (`tests/faults`), tests of the sequencer's reset test and the flow's readers (`tests/logic.tcl`), of the pile-up record's table reader (`tests/train.tcl`) |
@@ -174,12 +176,18 @@ typical on the extracted core and drawn by gnuplot into `doc/`. The PNGs are com
     make layout extracted plots
 
 Run the channel's main pulse bench at typical and print its figures, the sensitivity to AVDD at typical, the
-power of each block at typical, or the crossings (outside CI):
+power of each block at typical, each block's share of the output noise at typical, ten times full scale
+followed by six probes at typical, or the crossings (outside CI); each target builds the extracted core first:
 
     make pulse
     make supply
     make block_power
+    make noise_summary
+    make overload
     make crossings
+
+The release steps of the bias's filters at RESET are printed by
+`signoff sim signoff/arbpulse.toml bias_release --corner tt,ss_cold,ff_hot --samples 0`.
 
 Fit the model at typical through signoff and run it over a bunch train, with ten bunches on transistors
 beside it (outside CI, `doc/train.rst`):
