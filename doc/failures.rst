@@ -450,6 +450,14 @@ A stand-in whose baseline settled with 3 us read its gain as unsettled, because 
 sleeps of 1.35 us, start from another state than the baseline cycle, and the difference was counted in
 the probe heights. Each height is now taken from the response's own level at the probe.
 
+The first sign-off run with the new counts failed the row sequencer_bench by one check: around the model
+fitted at tt, the test-mode baseline at READY was 2.03 mV from settled, against 2 mV. The model's bias is one
+pole, fitted at 1 - 1/e of the core's bias current, which with the filtered bias outputs gave 67 ns. Its tail
+left the model's pad 0.6 mV short of its level when RESET opened at 0.5 us, about 60 fC into a 0.5 pF Cf,
+and OUT was still settling at READY. The transistor-level channel settles 0.14 us before READY (wake bench,
+extracted core). The fit now takes the pole from the time at which the core's current stays within 1 %,
+49.5 ns at tt, and the same check reads 0.064 mV.
+
 The wake bench first probed every 50 ns from 0.05 to 1.5 us with ten probe cycles in each mode, an 84 us
 transient that took about 390 s a run on the schematic core and would have doubled the bench's share of
 CI. It now has five cycles 3.1 us apart, which probe every 100 ns from 0.1 to 1.5 us in a 54 us transient,
