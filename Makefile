@@ -130,6 +130,7 @@ noise_summary: all layout extracted
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc
+CROSSINGS := $(CROSSINGS),typical_mos_slow_rc_hot,fast_mos_slow_rc_hot,typical_mos_fast_rc_cold,slow_mos_fast_rc_cold
 CROSSING_BENCHES := loop startup pulse
 CROSSING_JOBS ?= 4
 
