@@ -53,7 +53,7 @@ xrs2 rs1 rs2 0 rppd w=1u l=21.4u
 xrs3 rs2 rs3 0 rppd w=1u l=21.4u
 xrs4 rs3 sum 0 rppd w=1u l=21.4u
 xcs sum shaped cap_cmim w=3.2u l=3.2u m=8
-xrb shaped out 0 rsil w=0.5u l=567u b=0
+xrb shaped out 0 rppd w=1u l=30.1u b=0
 xcmb_p mid out mid mid sg13_hv_pmos w=10u l=10u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xcmb_n 0 mid 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 rmid mid supply 100k
@@ -78,7 +78,7 @@ xrs6 rs5 rs6 0 rppd w=1u l=21.4u
 xrs7 rs6 rs7 0 rppd w=1u l=21.4u
 xrs8 rs7 sum 0 rppd w=1u l=21.4u
 xcs sum shaped cap_cmim w=3.2u l=3.2u m=4
-xrb shaped out 0 rsil w=0.5u l=567u b=0
+xrb shaped out 0 rppd w=1u l=30.1u b=0
 xcmb_p mid out mid mid sg13_hv_pmos w=10u l=10u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xcmb_n 0 mid 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 rmid mid supply 100k

@@ -2,10 +2,10 @@
 
 * shaping network units
 * The CR is Cpz with Rpz and Ri, 55 ns at tt. The RC sits after the amplifier, Rb into an hv mos gate
-* capacitance of 3.5 pF, 26 ns at tt. Rb is rsil, whose sheet spread and temperature coefficient cancel at
-* the sign-off corners (0.975 at ss_cold, 1.015 at ff_hot), so the RC moves only 1.01 and 0.97 there. Ri stays
-* rppd: in rsil its 3100 ppm/K raised Ri by 18 % at 85 C on a typical sheet, and the peaking left the window
-* at the crossings. Rs over Ri gives 128 mV/pC at low gain. Cs only keeps the loop stable.
+* capacitance of 3.5 pF, 27 ns at tt. Rb is rppd like Ri, because a resistor with a large temperature
+* coefficient adds it to the sheet spread at one end of the temperature range. The RC moves by 1.11 and 0.89
+* with the passives, and by 0.96 at ss and 1.04 at ff with the gate oxide. Rs over Ri gives 128 mV/pC at low
+* gain. Cs only keeps the loop stable.
 .param ri_length=27.1u rs_unit_length=21.4u cs_unit_side=3.2u
 
 * reference and bias
@@ -17,16 +17,17 @@ xref_mirror pbias IBIAS AVSS AVSS sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p p
 xbias_diode pbias pbias AVDD AVDD sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * input pair
-* 300 ua
-xtail tail pbias AVDD AVDD sg13_hv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u
-* gm sets the bandwidth with the miller cap
-xinput_fb first VG tail tail sg13_hv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+* 600 ua
+xtail tail pbias AVDD AVDD sg13_hv_pmos w=600u l=0.5u ng=60 as=117p ad=114p ps=643.4u pd=622.8u
+* gm sets the bandwidth with the miller cap. At half the tail current and width the high-gain pulse
+* peaked 1 ns after the low-gain one on a 120 pF pad at ss_cold, which the peaking window can't spare.
+xinput_fb first VG tail tail sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
 * matches xinput_fb
-xinput_ref second VREF tail tail sg13_hv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+xinput_ref second VREF tail tail sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
 * 5 ua/um, the density of the output sink
-xload_diode first first AVSS AVSS sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+xload_diode first first AVSS AVSS sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 * matches xload_diode
-xload second first AVSS AVSS sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+xload second first AVSS AVSS sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
 * output stage
 * The amplifier output (shaped) carries the CR pulse, up to twice the height at SOUT.
@@ -43,8 +44,8 @@ xpcas_mirror pcas IBIAS AVSS AVSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p p
 xpcas_diode pcas pcas AVDD AVDD sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * about 3/gm of xsink, a left-half-plane zero near the second pole
 xcomp_r second comp AVSS rppd w=1u l=3u
-* 0.35 pf, 59 degrees at ff_hot with reset closed
-xcomp_c comp shaped cap_cmim w=15.22u l=15.22u
+* 0.42 pf, 51 degrees at ff_hot with reset closed
+xcomp_c comp shaped cap_cmim w=16.7u l=16.7u
 
 * input resistor
 xri PZ SUM AVSS rppd w=1u l={ri_length}
@@ -101,8 +102,9 @@ xsleep_pcas pcas EN AVDD AVDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps
 xsleep_sout SOUT EN AVDD AVDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output rc
-* 7.3 kohm into 3.5 pF: 26 ns at tt, set for the middle of the peaking window over the corners and crossings
-xrb shaped SOUT AVSS rsil w=0.5u l=546u b=0
+* 7.7 kohm into 3.5 pF: 27 ns at tt, set for the middle of the peaking window over the corners at both
+* ends of the temperature range
+xrb shaped SOUT AVSS rppd w=1u l=30.1u b=0
 * The capacitance is a pmos gate on SOUT in series with an nmos gate to AVSS, both far in inversion over the
 * whole swing. Returned to AVSS, its charging current stays out of AVDD.
 * 16 gates of 10 x 10 um each, 7 pF a side

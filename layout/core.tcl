@@ -119,14 +119,14 @@ proc mos_cell {type w l nf} {
 
 # devices: name type w l fingers units drain gate source (drain on the even columns)
 set mosfets {
-    xsink            nmos 22  1.2  72 1 fold      nsink     sinksrc
+    xsink            nmos 22  1.2  88 1 fold      nsink     sinksrc
     xcasc            nmos 10  0.45 10 1 fc        ncasc     fold
     xfol             nmos 10  0.45 10 1 AVDD      fc        drv
     xfolsink         nmos 10  2    40 1 drv       IBIAS     AVSS
     xref             nmos 10  2    2  1 IBIAS     IBIAS     AVSS
     xrefp            nmos 10  2    2  4 pbias     IBIAS     AVSS
     xrefc            nmos 10  2    1  4 pcascref  IBIAS     AVSS
-    xrefi            nmos 10  2    1  1 pcin      IBIAS     AVSS
+    xrefi            nmos 10  2    1  2 pcin      IBIAS     AVSS
     xrefiboost       nmos 10  2    1  3 refiboost IBIAS     AVSS
     xrefiboostswitch nmos 4   0.45 1  1 pcin      PRE       refiboost
     xsinkref         nmos 22  1.2  1  8 nsinkref  nsinkref  sinkrefsrc
@@ -700,7 +700,7 @@ capacitor_rows {
 }
 
 transistor_rows {
-    nmos_small {xrefp*2 xref xrefp*2 xrefc*4 xrefi xrefiboost*3 xrefiboostswitch xsinkref*8 xncasc*4
+    nmos_small {xrefp*2 xref xrefp*2 xrefc*4 xrefi*2 xrefiboost*3 xrefiboostswitch xsinkref*8 xncasc*4
                 xbysink xbysinkdummy xoffref xoffsink xoffncasc}
     pmos_mirror {xpsink*4 xpdiode*4 xpsink*4}
 }
@@ -722,7 +722,7 @@ lassign [draw_rhigh {pbias pgate pcascref pcasc} n $x $row_y resistors] x row_to
 set top [expr {max($top, $row_top)}]
 lassign [draw_rhigh {nsinkref nsink} none [expr {$x + 3.0}] $row_y resistors] x row_top
 set top [expr {max($top, $row_top)}]
-foreach {net w l count} {sinksrc 10 7.7 1 sinkrefsrc 1 29.2 4 ncascsrc 1 59 4} {
+foreach {net w l count} {sinksrc 12.2 7.7 1 sinkrefsrc 1 29.2 4 ncascsrc 1 59 4} {
     lassign [draw_rppd $net $w $l $count [expr {$x + 3.0}] $row_y resistors] x row_top
     set top [expr {max($top, $row_top)}]
 }
