@@ -32,6 +32,10 @@ xdrive_hold hold hold_in dvdd_drive 0 sg13g2_buf_1
 * own current less the leakage, 3 nA at tt in test mode, and below zero where the channel draws less.
 vavss avss 0 0
 
+* Gear integration: with the trapezoidal rule the run at ss_cold stopped with a time step too small when
+* MODE switched in sleep.
+.options method=gear
+
 .control
 save v(ready) v(avdd) v(dvdd) i(vavdd) i(vlogic) i(vavss)
 tran 2n 23.8u 0 10n
