@@ -44,7 +44,7 @@ xpcas_mirror pcas IBIAS AVSS AVSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p p
 xpcas_diode pcas pcas AVDD AVDD sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * about 3/gm of xsink, a left-half-plane zero near the second pole
 xcomp_r second comp AVSS rppd w=1u l=3u
-* 0.42 pf, 51 degrees at ff_hot with reset closed
+* 0.42 pf, 50 degrees at ff_hot with reset closed
 xcomp_c comp shaped cap_cmim w=16.7u l=16.7u
 
 * input resistor
