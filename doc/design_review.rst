@@ -17,7 +17,7 @@ schematics; the README gives each figure with its run.
    * - A test-mode Rpz in rhigh spreads 1.55 over the corners, so test-mode peaking leaves 40 to 60 ns.
      - high
      - Rf, Rpz, Ri and Rs are rppd and Cf, Cpz and Cs cap_cmim. Rf·Cf = Rpz·Cpz = 250 ns by unit count in
-       both modes; Ri is one resistor for both modes. Only Rb of the output RC is rsil (second round).
+       both modes; Ri is one resistor for both modes. Rb of the output RC is rppd too (last row).
      - pulse: peaking_test, residual_test and the project row pz_ratio_test_corners at every corner;
        fault ``rpz_rhigh``
    * - The preamplifier pole adds 2.6 to 4.5 ns, and a 47.5 ns passive nominal peaks above 60 ns at
@@ -64,7 +64,7 @@ schematics; the README gives each figure with its run.
      - pulse and linearity at 6 pC at every corner; fault ``cf_switch_swapped``
    * - 5000 um of input transistor gives 37 to 43 mS, and one device with 500 fingers doubles the noise.
      - high
-     - 8000 um at 3.5 mA as 8 parallel copies of 100 fingers of 10 um.
+     - 8000 um at 4.4 mA as 8 parallel copies of 100 fingers of 10 um.
      - noise: enc_test at every corner and temperature; case ``input_noise_factor``
    * - READY rises at a fixed count, and the wake figure ignored it, so data could be taken before the
        channel settled, or READY could come after 3 us unnoticed.
@@ -90,10 +90,9 @@ round, with the same columns. Figures are given in the README's results table, e
    * - The pad-dependent rise was written without Ct/gm (2.87 ns at 120 pF), and a delay that scales with the
        passives moves both bounds on the passive nominal together, so it cannot close the peaking window.
      - high
-     - The RC of the shaper is an hv MOS gate capacitance behind the shaper amplifier, fed by Rb in rsil,
-       whose sheet and temperature coefficient cancel at the sign-off corners while the CR stays rppd and
-       cap_cmim, so the passive peak moves from 38.1 to 43.4 ns over the corners and from 36.6 to 45.4 ns
-       with the crossings. The physics loop is compensated by a switched gate capacitance on IN, whose delay
+     - The RC of the shaper is an hv MOS gate capacitance behind the shaper amplifier, fed by Rb, while the
+       CR stays rppd and cap_cmim, so the passive peak moves from 35.9 to 46.7 ns over the corners and their
+       temperature ends. The physics loop is compensated by a switched gate capacitance on IN, whose delay
        does not grow with the pad, and the cascodes on FC were halved. The active delay A at each pad and
        corner is tabled in the failures document.
      - pulse: peaking rows on 20, 100 and 120 pF at every corner and gain; crossings run
@@ -157,7 +156,7 @@ two from trying the project as a new user would.
      - high
      - The bias's output mirrors and the VREF replica's sinks take their gates through 2.4 MOhm and 2 pF
        filters, charged from copies of the constant-gm branches and bypassed while RESET is high. The bias
-       now makes 6.0 % at low gain and 3.3 % at high gain.
+       now makes 6.8 % at low gain and 3.8 % at high gain.
      - ``make noise_summary`` (datasheet, section Noise); noise: enc_test, enc_test_stretch
    * - Holding the pad near its level through sleep with a replica fails while FC is clamped to AVDD.
      - high
@@ -197,3 +196,12 @@ two from trying the project as a new user would.
      - medium
      - Every make target that runs a channel bench depends on the extracted core.
      - the README's commands on a fresh clone
+   * - Rb in rsil added its temperature coefficient to its sheet spread with slow passives hot or fast ones
+       cold: 65.75 and 36.75 ns.
+     - high
+     - Rb in rppd, faster shaper amplifier, more input current.
+     - pulse: both temperature peaking rows; make crossings
+   * - The results, power and supply tables kept figures of an earlier design.
+     - medium
+     - Every table taken again from one named sign-off run.
+     - README and datasheet against that run's table.md

@@ -118,87 +118,108 @@ Peaking over the pad range
 --------------------------
 
 The peak at OUT lies near P + A, where P is the peak of the passive network alone and A the active delay.
-The CR is Cpz with Rpz and Ri, all rppd and cap_cmim, because Cpz must track Cf. The RC is Rb into a pmos and
-an nmos gate capacitance behind the shaper amplifier, and Rb is rsil. The gate capacitance moves by about 4 %
-over the corners. rsil moves 0.975 at ss_cold and 1.015 at ff_hot, where its sheet spread and its temperature
-coefficient of 3100 ppm/K cancel, and up to 1.18 at the crossings. rppd moves 1.092 and 0.910 at ss_cold and
-ff_hot, and little with temperature. The CR and the RC therefore move in different ways at the sign-off
-corners and at the crossings, and neither set of conditions reaches both ends of the window.
+The CR is Cpz with Rpz and Ri, all rppd and cap_cmim, because Cpz must track Cf. The RC is Rb, also rppd,
+into a pmos and an nmos gate capacitance behind the shaper amplifier. Between slow passives at 85 C and fast
+passives at -20 C the CR moves by 1.52 and Rb by 1.24, and the gate capacitance takes off 4 % at ss and
+adds 4 % at ff. rppd moves little with temperature (+170 ppm/K), so the locked corners and their temperature
+ends move P by under 0.6 ns.
 
 P comes from the passive bench, ``benches/passive.sp``, which holds the same kit units as the channel around
 ideal amplifiers: a voltage-controlled source of gain 10^6 for the charge amplifier and a transconductor of
 10 GHz gain-bandwidth for the shaper, which resistive feedback needs to stay stable. Its sizes are copies of
 those in the blocks. The charge is the pulse bench's 10 ns pulse centred at 105.5 ns. The passive peaks in
-ns, at the sign-off corners and at the crossings (``crossings/arbpulse.toml``)::
+ns, at the sign-off corners, at their temperature ends and at the crossings (``crossings/arbpulse.toml``),
+2026-12-22::
 
-    signoff sim crossings/arbpulse.toml passive --corner tt,ss_cold,ff_hot,slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc --samples 0 -j 1 --out build/signoff/passive
+    signoff sim crossings/arbpulse.toml passive --corner tt,ss_cold,ff_hot,slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc,typical_mos_slow_rc_hot,fast_mos_slow_rc_hot,typical_mos_fast_rc_cold,slow_mos_fast_rc_cold --samples 0 -j 1 --out build/signoff/passive
+    signoff sim signoff/arbpulse.toml passive --corner tt,ss_cold,ff_hot --at temp=-20,85 --samples 0 -j 1 --out build/signoff/passive_temp
 
-================ ============ ============= ========= ==========
-Corner           Physics, low Physics, high Test, low Test, high
-================ ============ ============= ========= ==========
-tt               40.93        40.83         41.03     40.93
-ss_cold          43.28        43.13         43.38     43.23
-ff_hot           38.13        38.03         38.18     38.08
-slow_cold        37.03        36.93         37.18     37.03
-fast_hot_low     45.38        45.23         45.38     45.28
-slow_mos_fast_rc 36.68        36.58         36.73     36.63
-fast_mos_slow_rc 45.08        44.93         45.13     45.03
-================ ============ ============= ========= ==========
+======================== ============ ============= ========= ==========
+Corner                   Physics, low Physics, high Test, low Test, high
+======================== ============ ============= ========= ==========
+tt                       41.23        41.08         41.28     41.18
+tt, -20 C                40.98        40.88         41.08     40.98
+tt, 85 C                 41.58        41.43         41.63     41.53
+ss_cold                  46.13        45.98         46.18     46.08
+ss_cold, 85 C            46.73        46.58         46.78     46.68
+ff_hot                   36.38        36.28         36.48     36.38
+ff_hot, -20 C            35.88        35.83         35.98     35.88
+slow_cold                40.18        40.08         40.28     40.13
+fast_hot_low             42.28        42.18         42.38     42.23
+slow_mos_fast_rc         34.98        34.88         35.03     34.93
+fast_mos_slow_rc         48.03        47.88         48.08     47.93
+typical_mos_slow_rc_hot  47.73        47.58         47.78     47.63
+fast_mos_slow_rc_hot     48.68        48.58         48.78     48.63
+typical_mos_fast_rc_cold 35.23        35.13         35.28     35.18
+slow_mos_fast_rc_cold    34.53        34.43         34.58     34.48
+======================== ============ ============= ========= ==========
 
-The same bench with Ri and Rb both in rppd at their earlier sizes (1 by 27.1 um and 1 by 30.4 um) gives
-36.5 to 46.4 ns at the sign-off corners, and with both in rsil 34.9 to 47.1 ns over corners and crossings
-together, against 36.6 to 45.4 ns here.
+The tables give the peaking time at OUT and A, in ns, on the extracted core, from the pulse runs of the
+sign-off run of 2026-12-22 (``make -j2 check`` on commit 647f0be, merged extraction of the core, the other
+blocks as schematics) and, for the crossings, of ``make crossings`` of the same day (crossings document). A
+is the peaking time less P of the same mode and gain at the same corner and temperature. The bench reads the
+peak on a 0.5 ns time step, so a single figure carries about 0.25 ns of rounding.
 
-The tables give the peaking time at OUT and A, in ns, on the extracted core, from the pulse runs of
-``signoff run signoff/arbpulse.toml -j 6 --out build/signoff/final`` of 2026-12-21 (merged extraction of
-the core, the other blocks as schematics) and, for the crossings, of ``make crossings`` (crossings
-document). A is the peaking time less P of the same mode and gain at the same corner. The bench reads the
-peak on a 0.5 ns time step, so a single figure carries about 0.25 ns of rounding. That run was on the core
-before its sink was lengthened. The sign-off run on the present core, with the 1.2 um sink, moved the
-test-mode figures by up to 0.5 ns (58.25 ns at ss_cold on 120 pF against 57.75 ns) and left the
-physics-mode extremes as they are.
+============== ====== ============= ============= ============= =============
+Corner         Pad    Physics, low  Physics, high Test, low     Test, high
+============== ====== ============= ============= ============= =============
+tt             20 pF  47.25 / 6.02  47.25 / 6.17  46.25 / 4.98  46.75 / 5.58
+tt             100 pF 49.25 / 8.02  49.25 / 8.17  51.25 / 9.98  51.25 / 10.08
+tt             120 pF 49.75 / 8.52  49.75 / 8.67  52.25 / 10.98 52.25 / 11.08
+tt, -20 C      20 pF  46.75 / 5.77  47.25 / 6.38  46.25 / 5.17  46.25 / 5.27
+tt, -20 C      120 pF 49.25 / 8.27  49.25 / 8.38  51.75 / 10.67 52.25 / 11.27
+tt, 85 C       20 pF  47.25 / 5.67  47.75 / 6.33  46.75 / 5.12  47.25 / 5.73
+tt, 85 C       120 pF 49.75 / 8.17  50.25 / 8.83  52.75 / 11.12 53.25 / 11.73
+ss_cold        20 pF  53.25 / 7.12  53.75 / 7.77  52.25 / 6.08  52.75 / 6.67
+ss_cold        100 pF 55.25 / 9.12  55.75 / 9.77  56.75 / 10.58 57.25 / 11.17
+ss_cold        120 pF 56.25 / 10.12 56.25 / 10.27 58.25 / 12.08 58.75 / 12.67
+ss_cold, 85 C  20 pF  53.75 / 7.02  54.25 / 7.67  52.75 / 5.98  53.25 / 6.58
+ss_cold, 85 C  120 pF 56.75 / 10.02 57.25 / 10.67 59.25 / 12.48 59.75 / 13.08
+ff_hot         20 pF  41.25 / 4.88  41.25 / 4.98  40.75 / 4.27  41.25 / 4.88
+ff_hot         100 pF 42.75 / 6.38  43.25 / 6.98  45.25 / 8.77  45.75 / 9.38
+ff_hot         120 pF 43.25 / 6.88  43.75 / 7.48  46.75 / 10.27 46.75 / 10.38
+ff_hot, -20 C  20 pF  40.75 / 4.88  40.75 / 4.92  40.25 / 4.27  40.75 / 4.88
+ff_hot, -20 C  120 pF 42.75 / 6.88  42.75 / 6.92  45.75 / 9.77  45.75 / 9.88
+============== ====== ============= ============= ============= =============
 
-======= ====== ============ ============= ============= =============
-Corner  Pad    Physics, low Physics, high Test, low     Test, high
-======= ====== ============ ============= ============= =============
-tt      20 pF  46.25 / 5.33 47.25 / 6.42  46.75 / 5.73  47.75 / 6.83
-tt      100 pF 48.75 / 7.83 49.25 / 8.42  51.75 / 10.73 52.75 / 11.83
-tt      120 pF 49.25 / 8.33 50.25 / 9.42  53.25 / 12.23 53.75 / 12.83
-ss_cold 20 pF  49.75 / 6.48 50.75 / 7.62  50.25 / 6.88  51.25 / 8.02
-ss_cold 100 pF 52.25 / 8.98 53.25 / 10.12 55.25 / 11.88 56.25 / 13.02
-ss_cold 120 pF 52.75 / 9.48 53.75 / 10.62 56.75 / 13.38 57.75 / 14.52
-ff_hot  20 pF  42.75 / 4.62 43.25 / 5.23  43.25 / 5.08  43.75 / 5.67
-ff_hot  100 pF 44.75 / 6.62 45.25 / 7.23  48.25 / 10.08 48.75 / 10.67
-ff_hot  120 pF 45.25 / 7.12 45.75 / 7.73  49.25 / 11.08 49.75 / 11.67
-======= ====== ============ ============= ============= =============
+======================== ====== ============= ============= ============= =============
+Corner                   Pad    Physics, low  Physics, high Test, low     Test, high
+======================== ====== ============= ============= ============= =============
+slow_cold                20 pF  46.25 / 6.08  46.25 / 6.17  45.75 / 5.48  45.75 / 5.62
+slow_cold                120 pF 48.75 / 8.58  48.75 / 8.67  51.25 / 10.98 51.75 / 11.62
+fast_hot_low             20 pF  48.25 / 5.98  48.75 / 6.58  47.75 / 5.38  47.75 / 5.52
+fast_hot_low             120 pF 50.75 / 8.48  51.25 / 9.08  53.75 / 11.38 53.75 / 11.52
+slow_mos_fast_rc         20 pF  39.75 / 4.77  40.25 / 5.38  39.75 / 4.73  40.25 / 5.33
+slow_mos_fast_rc         120 pF 42.25 / 7.27  42.25 / 7.38  45.75 / 10.73 45.75 / 10.83
+fast_mos_slow_rc         20 pF  54.75 / 6.73  55.25 / 7.38  53.75 / 5.67  54.25 / 6.33
+fast_mos_slow_rc         120 pF 57.25 / 9.23  57.75 / 9.88  59.25 / 11.17 59.75 / 11.83
+typical_mos_slow_rc_hot  20 pF  54.75 / 7.02  55.25 / 7.67  53.75 / 5.98  54.25 / 6.62
+typical_mos_slow_rc_hot  120 pF 57.75 / 10.02 57.75 / 10.17 59.75 / 11.98 60.25 / 12.62
+fast_mos_slow_rc_hot     20 pF  55.75 / 7.08  55.75 / 7.17  54.75 / 5.98  54.75 / 6.12
+fast_mos_slow_rc_hot     120 pF 58.25 / 9.58  58.75 / 10.17 60.25 / 11.48 60.75 / 12.12
+typical_mos_fast_rc_cold 20 pF  39.75 / 4.52  40.25 / 5.12  39.75 / 4.48  39.75 / 4.58
+typical_mos_fast_rc_cold 120 pF 42.25 / 7.02  42.25 / 7.12  45.25 / 9.98  45.25 / 10.08
+slow_mos_fast_rc_cold    20 pF  39.25 / 4.73  39.75 / 5.33  39.25 / 4.67  39.25 / 4.77
+slow_mos_fast_rc_cold    120 pF 41.75 / 7.23  41.75 / 7.33  45.25 / 10.67 45.25 / 10.77
+======================== ====== ============= ============= ============= =============
 
-================ ====== ============ ============= ============= =============
-Corner           Pad    Physics, low Physics, high Test, low     Test, high
-================ ====== ============ ============= ============= =============
-slow_cold        20 pF  42.25 / 5.23 43.25 / 6.33  42.75 / 5.58  43.75 / 6.73
-slow_cold        120 pF 45.25 / 8.23 46.25 / 9.33  49.75 / 12.58 50.25 / 13.23
-fast_hot_low     20 pF  51.25 / 5.88 51.75 / 6.52  51.25 / 5.88  52.25 / 6.98
-fast_hot_low     120 pF 53.75 / 8.38 54.75 / 9.52  57.75 / 12.38 58.75 / 13.48
-slow_mos_fast_rc 20 pF  41.25 / 4.58 41.75 / 5.17  42.25 / 5.52  42.75 / 6.12
-slow_mos_fast_rc 120 pF 44.25 / 7.58 44.75 / 8.17  48.25 / 11.52 49.25 / 12.62
-fast_mos_slow_rc 20 pF  51.25 / 6.17 52.25 / 7.33  51.25 / 6.12  52.25 / 7.23
-fast_mos_slow_rc 120 pF 54.25 / 9.17 55.25 / 10.33 57.75 / 12.62 58.75 / 13.73
-================ ====== ============ ============= ============= =============
-
-A runs from 4.6 ns (20 pF, ff_hot, physics mode at low gain) to 14.5 ns (120 pF, ss_cold, test mode at high
-gain). The peaking time runs from 42.75 to 57.75 ns at the sign-off corners, at least 2.25 ns inside each end
-of the window, and from 41.25 to 58.75 ns at the crossings, 1.25 ns inside. Test mode grows faster with the
-pad than physics mode, because its rise carries the capacitance on FC times Ct/Cf.
+A runs from 4.3 ns (20 pF, ff_hot, test mode at low gain) to 13.1 ns (120 pF, ss_cold at 85 C, test mode at
+high gain), and it grows with the passives as well as with the pad, by about 1 ns between fast and slow
+passives at one MOS corner. The peaking time runs from 40.75 to 58.75 ns at the sign-off corners and from
+40.25 to 59.75 ns with their temperature ends, 0.25 ns inside the window at both ends. At the crossings it
+runs from 39.25 to 60.75 ns, outside the window at both ends (section below). Test mode grows faster with
+the pad than physics mode, because its rise carries the capacitance on FC times Ct/Cf.
 
 Peaking margin at the crossings
 -------------------------------
 
-At the crossings the peaking ran from 41.25 ns (physics mode, low gain, 20 pF, slow_mos_fast_rc) to 58.75 ns
-(test mode, high gain, 120 pF, fast_hot_low and fast_mos_slow_rc), 1.25 ns inside the window at each end,
+With Rb in rsil, at the four crossings of that time, the peaking ran from 41.25 ns (physics mode, low gain,
+20 pF, slow_mos_fast_rc) to 58.75 ns (test mode, high gain, 120 pF, fast_hot_low and fast_mos_slow_rc),
+1.25 ns inside the window at each end,
 against a goal of 1.5 ns. The spread of 17.5 ns was 0.5 ns too wide, so no shift of the passive nominal
 alone could meet the goal.
 
-Rb was not the lever. rsil sets the slowest crossing through its temperature coefficient (1.18 at 85 C on a
+Rb was not the lever. rsil set the slowest crossing through its temperature coefficient (1.18 at 85 C on a
 typical sheet), but mixing rppd into Rb moved fast_mos_slow_rc up by as much as it moved fast_hot_low down.
 The input cascode's gate at four times its current (the wake-up boost held on) made test mode 1.0 ns faster
 on 20 pF and 1.5 ns on 120 pF, which narrowed its spread by only 0.5 ns for 75 uA (schematic, three
@@ -206,12 +227,73 @@ crossings).
 
 The physics-mode delay that does not grow with the pad is set by the compensation on IN. Doubling it from
 six to twelve 66.4 um cap_cmim units moved every physics peak 1.5 ns later at tt on 20 and 120 pF and left
-test mode alone (schematic). Rb was then shortened from 567 to 546 um, which moves every peak about
+test mode alone (schematic). Rb was then shortened from 567 to 546 um, which moved every peak about
 0.5 ns earlier. At the crossings on the extracted core, with the sequencer's new counts and the faster core
-bias, the peaking now runs from 41.75 to 55.75 ns in physics mode and from 41.75 to 58.25 ns in test mode,
+bias, the peaking ran from 41.75 to 55.75 ns in physics mode and from 41.75 to 58.25 ns in test mode,
 1.75 ns inside each end (``signoff sim crossings/arbpulse.toml pulse --corner
 slow_cold,fast_hot_low,slow_mos_fast_rc,fast_mos_slow_rc --at cdet=20p,120p``, 2026-12-21). The twelve units
 add 40 pF and 0.026 mm2 of cap_cmim, drawn beside the input block, where they add no height.
+
+Peaking at the other end of the temperature range
+-------------------------------------------------
+
+The locked corners pair slow passives with -20 C and fast passives with 85 C, and the crossings of that time
+paired slow passives with ss MOS at 85 C and fast ones with ff MOS at -20 C, the pairs in which rsil's
++3100 ppm/K cancelled its sheet spread. No run had slow passives hot or fast passives cold. There Rb in rsil
+was 1.35 and 0.74 of typical, the CR's rppd 1.11 and 0.89, and the two added. The project rows
+peaking_physics_temperature and peaking_test_temperature, which run every corner at -20 and 85 C on 20 and
+120 pF, recorded the miss on that design (pulse bench, extracted core, 2026-12-22): at the ss_cold models at
+85 C on 120 pF test mode peaked at 64.75 to 65.75 ns, and at the ff_hot models at -20 C on 20 pF at 36.75 to
+37.25 ns. At the new crossings with slow passives at 85 C test mode on 120 pF peaked at up to 66.75 ns, and
+with fast passives at -20 C 20 pF pads at down to 35.75 ns.
+
+With every time constant on rppd the passive peak P still moves by 1.30 between those two ends, mostly from
+the CR on cap_cmim, and A adds about 9 ns more on 120 pF in test mode, so the spread is close to the window
+itself. The attempts, each run with the pulse bench at the ss_cold models at 85 C on 120 pF and the ff_hot
+models at -20 C on 20 pF, in ns:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 12 12 12
+
+   * - Attempt
+     - Slow end
+     - Fast end
+     - Spread
+   * - 1. Rb in rppd (1 by 28 um), nothing else
+     - 60.75
+     - 39.75
+     - 21.0
+   * - 2. As 1, with the shaper amplifier's tail and input pair at twice their current and width and its
+       Miller capacitor at 0.42 pF
+     - 59.25
+     - 39.25
+     - 20.0
+   * - 3. As 2, with the core's folding sink at 88 units, the input cascode's gate diode at twice its
+       current, and Rb 30.1 um long
+     - 59.75
+     - 40.25
+     - 19.5
+
+In attempt 1 the high-gain pulse peaked 1 ns after the low-gain one at the slow end, from the shaper
+amplifier's closed-loop bandwidth at the higher noise gain. Attempt 2 removed that delay, and the shaper's
+margin with reset closed fell from 59 to 51 degrees at ff_hot (50 degrees in the design). Its spread of 20 ns left no length of
+Rb with both ends inside. In attempt 3 the input transistor carries 4.4 mA in place of 3.5 mA, and its
+cascode's gate diode at 50 uA leaves 0.33 V across it at ss_cold in place of 0.21 V. Both shorten the
+test-mode rise on large pads. Its spread of 19.5 ns holds both temperature rows at every corner, 0.25 ns
+inside each end, and it is the design (sign-off run of 2026-12-22, README). Other changes were run on scratch
+copies of the blocks and left out: the load cascode at 100 um (75.9 dB of preamplifier gain at ff_hot, loop
+bench), a longer CR with Ri and Rs in proportion (0.5 ns less spread of P on the passive bench, with a longer
+residual tail), and rhigh mixed into Rb for a negative temperature coefficient, whose 25 % sheet spread
+outweighs what its coefficient gains (estimated from the kit's spreads).
+
+The cost is 3.9 mW at tt (29.8 mW against 26.0 mW), the 1 pC gain at ss_cold (120.0 mV against 126.9 mV, row
+main_gain_corners at least 107 mV), the start-up at ss_cold (491.6 ns against 480 ns, row bias_startup at
+most 500 ns) and 25.3 um of core width. The ENC falls from 0.338 to 0.320 fC at tt.
+
+The crossings of passives against transistors still reach 39.25 to 60.75 ns (crossings document), 0.75 ns
+outside each end, a spread of 21.5 ns: there the gate oxide no longer pulls against the passives. They are
+listed in signoff/pending.
 
 Supply rejection in physics mode
 --------------------------------

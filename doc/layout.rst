@@ -4,11 +4,11 @@ Layout of the core
 The cell ``core`` is drawn by one Magic script, ``layout/core.tcl``, which places the kit's devices from
 Magic's own sg13g2 generators and draws every wire by coordinates. No router is used. ``make layout``
 runs the script in batch with the kit's magicrc and writes ``build/layout/core.gds``. The cell is
-312.3 um wide and 1064.6 um tall, 332451 um2 (0.33 mm2), which is the ``core.area_um2`` figure of
-``signoff run signoff/core.toml --only drc,lvs``. The drawing with six compensation units and single
-bias branches was 1041.0 um tall (325094 um2), so the twelve units, the four- and eight-unit bias
-branches and the boost devices added 23.6 um of height and 7357 um2 (2.3 %). The drawing with the gate
-compensation was 972.9 um tall (0.30 mm2).
+337.6 um wide and 1064.6 um tall, 359364 um2 (0.36 mm2), which is the ``core.area_um2`` figure of
+``signoff run signoff/core.toml`` in the sign-off run of 2026-12-22. The folding sink of 88 fingers sets
+the width. With 72 fingers the cell was 312.3 um wide (332451 um2). The drawing with six compensation
+units and single bias branches was 1041.0 um tall (325094 um2), and the drawing with the gate compensation
+972.9 um tall (0.30 mm2).
 
 .. image:: core_layout.png
    :alt: the drawn core, trunks at the left, input block at the top with compensation units beside it, more compensation units at the bottom
@@ -28,7 +28,7 @@ The cell is one column of rows, each with its own channel of horizontal metal3 t
      - six of the twelve cap_cmim units of 66.4 um from cadd to AVDD, in two rows of three
    * - small NMOS
      - the reference diode between the two halves of its four-unit copy to pbias, the four half units to
-       pcascref, the half unit to pcin, the three boost half units and their switch, the eight sink
+       pcascref, the two half units to pcin, the three boost half units and their switch, the eight sink
        reference units, the four cascode gate diodes, the sink bypass switch and its dummy, the sleep pulls
    * - PMOS mirror
      - the four load-diode units on pbias between two groups of four units that feed the sink reference
@@ -124,7 +124,7 @@ Kit workarounds
 Extraction for simulation
 -------------------------
 
-Magic extracts every finger as a device, 1431 in all. ``make extracted`` takes signoff's extraction of
+Magic extracts every finger as a device, 1448 in all. ``make extracted`` takes signoff's extraction of
 the layout and merges the fingers with equal terminals, width and length into one instance with ``m``
 (``layout/merge.tcl``), which leaves 46 transistors, one for each MOS line of the schematic except that
 the input and cascode rows merge into one each. The separate units of a bias branch merge as its fingers
@@ -148,11 +148,11 @@ which LVS reports as an open. The loop bench breaks the core's charge loop betwe
 Tian's probe. The core is fed by the bias, level shifters, shaper and buffer of ``ip/`` (schematics) and
 loaded at PZ by the shaper, with the logic driven through the kit's sg13g2_buf_1 cells.
 
-On the drawing with twelve compensation units, ``signoff run signoff/core.toml --only drc,lvs`` found no
-DRC violation and matched 144 devices and 14 ports. The layout fault, applied to a copy, failed LVS on
-the open in the Rf string (two unmatched rppd ends). The phase margin of the extracted core (merged
-extraction, the other blocks as schematics), in degrees, from
-``signoff sim signoff/core.toml core_loop --corner tt,ss_cold,ff_hot`` on the row's 20 and 120 pF pads:
+In the sign-off run of 2026-12-22 (``make -j2 check`` on commit 647f0be), ``signoff run
+signoff/core.toml`` found no DRC violation, matched the layout to the schematic in LVS, accepted the merged
+extraction, and caught the layout fault: applied to a copy, it failed LVS on the open in the Rf string. The
+phase margin of the extracted core (merged extraction, the other blocks as schematics), in degrees, from
+the bench core_loop of that run on the row's 20 and 120 pF pads:
 
 .. list-table::
    :header-rows: 1
@@ -163,32 +163,31 @@ extraction, the other blocks as schematics), in degrees, from
      - Physics mode
    * - tt
      - 20 pF
-     - 72.9
-     - 102.3
+     - 70.1
+     - 94.6
    * - tt
      - 120 pF
-     - 91.5
-     - 94.4
+     - 91.1
+     - 94.2
    * - ss_cold
      - 20 pF
-     - 71.5
-     - 95.6
+     - 68.5
+     - 86.8
    * - ss_cold
      - 120 pF
-     - 90.8
-     - 96.6
+     - 90.3
+     - 95.9
    * - ff_hot
      - 20 pF
-     - 74.9
-     - 102.7
+     - 72.2
+     - 97.5
    * - ff_hot
      - 120 pF
-     - 93.1
-     - 92.5
+     - 92.6
+     - 92.3
 
-The six runs took 168 s of CPU time in all, about 28 s each. The physics-mode margin on 20 pF rose by
-about 13 degrees over the drawing with six units, because the doubled input capacitance lowers the
-feedback factor.
+The test-mode margin on 20 pF is 2 to 3 degrees below that of the core with 72 sink fingers and one half
+unit on pcin (71.5 degrees at ss_cold).
 
 Wiring capacitance
 ------------------
@@ -196,9 +195,9 @@ Wiring capacitance
 The total extracted capacitance of each net in the merged netlist, in fF, is listed by
 ``tclsh layout/wiring.tcl build/layout/core_merged.spice`` after ``make extracted``. The first floorplan
 is the earlier drawing of this script, with the compensation capacitor of the previous schematic on FC
-and full-length metal2 on every transistor column. The present figures are of the drawing with the 1.2 um
-sink, whose longer fingers add about 30 fF to fold, and the twelve MIM compensation units. The bias
-branches and the second block of compensation units left every net but cadd within 1.5 fF.
+and full-length metal2 on every transistor column. The present figures are of the drawing with 88 sink
+fingers of 22 by 1.2 um and the twelve MIM compensation units, after ``make extracted`` on commit 647f0be.
+The 16 more sink fingers added 15 fF to fold and left the other nets within 0.1 fF.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +216,7 @@ branches and the second block of compensation units left every net but cadd with
      - 801
    * - fold
      - 656
-     - 287
+     - 302
    * - FB
      - 313
      - 171
