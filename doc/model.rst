@@ -130,9 +130,9 @@ the card. It prints no figures, and its logs stay in the run folder.
      - operating point, DC gain, ±10 uA at OUT, and the first moment of the response to a 30 mV step
 
 The RC of the shaper charges a MOS capacitance whose midpoint moves on 1.4 us, so its capacitance grows
-towards low frequencies and its step response is not one exponential. Matched at 3 MHz, ``tau_rc`` came out
-29.8 ns, against about 27.9 ns from the 50 % and 90 % points of a step and 29.0 ns at the spectral peak that
-the fit now uses (all at tt).
+towards low frequencies and its step response is not one exponential. With Rb in rsil, matched at 3 MHz,
+``tau_rc`` came out 29.8 ns, against about 27.9 ns from the 50 % and 90 % points of a step and 29.0 ns at the
+spectral peak (all at tt), so the fit uses the spectral peak.
 
 Model bench
 -----------
@@ -147,7 +147,7 @@ missing. Its measure is tested by ``tests/cases/model_peak_*.sp`` and the fit's 
 ``tests/cases/model_fit_*.sp`` on behavioural stand-ins with known values.
 
 The figures below are from the model bench of ``signoff run signoff/arbpulse.toml`` in ``make -j2 check`` of
-2026-12-21 on commit b379604, one run at each corner. The transistor figures are from the channel with the
+2026-12-22 on commit 647f0be, one run at each corner. The transistor figures are from the channel with the
 extracted core (merged fingers) and the other blocks as schematics. The model figures are from the model
 fitted in the same run.
 
@@ -161,23 +161,23 @@ fitted in the same run.
      - Peaking, transistors (extracted)
      - Peaking, model (model_peaking, 40 to 60 ns)
    * - tt
-     - 128.70 mV
-     - 128.24 mV
-     - 0.352
-     - 48.75 ns
+     - 127.01 mV
+     - 127.50 mV
+     - 0.391
+     - 49.25 ns
      - 48.25 ns
    * - ss_cold
-     - 126.82 mV
-     - 126.37 mV
-     - 0.352
-     - 52.25 ns
-     - 51.75 ns
+     - 120.01 mV
+     - 120.76 mV
+     - 0.626
+     - 55.25 ns
+     - 54.75 ns
    * - ff_hot
-     - 129.54 mV
-     - 129.09 mV
-     - 0.342
-     - 44.75 ns
-     - 44.25 ns
+     - 133.98 mV
+     - 134.30 mV
+     - 0.237
+     - 42.75 ns
+     - 41.75 ns
 
 In the earlier runs of ``signoff sim signoff/arbpulse.toml model --corner CORNER --samples 0 -j 1 --out
 build/signoff/model_CORNER`` of 2026-12-21, before the folding sink and its reference were made 22 by
@@ -202,33 +202,33 @@ From the same sign-off run (``model.lib`` in each corner's folder of the model b
      - 1.08
      - 1.32
    * - ``tau_bias`` (ns)
-     - 15.3
-     - 18.6
-     - 12.4
+     - 49.5
+     - 136.6
+     - 29.3
    * - ``vin_drop`` (V)
-     - 0.689
-     - 0.779
-     - 0.587
+     - 0.702
+     - 0.791
+     - 0.604
    * - ``rin`` (Ohm)
-     - 23.6
-     - 27.1
-     - 20.4
+     - 20.9
+     - 23.7
+     - 17.7
    * - ``tau_core_physics``, ``tau_core_test`` (ns)
-     - 1.44, 3.59
-     - 1.53, 3.89
-     - 1.30, 3.47
+     - 2.09, 2.94
+     - 2.46, 3.35
+     - 1.64, 2.47
    * - ``cf_physics`` (pF), ``rf_physics`` (kOhm)
-     - 10.14, 25.04
-     - 11.14, 27.35
-     - 9.14, 22.80
+     - 10.15, 25.04
+     - 11.15, 27.35
+     - 9.15, 22.80
    * - ``cf_test`` (pF), ``rf_test`` (kOhm)
-     - 0.524, 499.7
-     - 0.572, 544.8
-     - 0.478, 455.9
+     - 0.523, 498.5
+     - 0.570, 542.7
+     - 0.478, 455.2
    * - ``follower_gain``, ``ro`` (Ohm)
-     - 0.857, 113
+     - 0.857, 116
      - 0.849, 125
-     - 0.864, 106
+     - 0.863, 106
    * - ``rpz`` (kOhm), ``cpz`` (pF)
      - 24.86, 9.995
      - 27.15, 10.99
@@ -238,17 +238,17 @@ From the same sign-off run (``model.lib`` in each corner's folder of the model b
      - 7.71, 24.32, 48.44
      - 6.43, 20.32, 40.40
    * - ``tau_rc``, ``tau_shaper`` (ns)
-     - 29.0, 3.40
-     - 27.2, 4.49
-     - 30.8, 2.31
+     - 29.5, 2.77
+     - 31.0, 3.59
+     - 28.0, 1.93
    * - ``tau_buffer`` (ns), ``rout`` (Ohm)
-     - 0.67, 5.8
+     - 0.67, 5.7
      - 0.82, 6.2
-     - 0.54, 5.4
+     - 0.55, 5.4
    * - ``fc_min``, ``drv_min`` (V)
-     - 0.087, 0.000
      - 0.072, 0.000
-     - 0.106, 0.000
+     - 0.060, 0.000
+     - 0.088, 0.000
    * - ``out_headroom`` (V)
      - 0.019
      - 0.021
@@ -257,11 +257,12 @@ From the same sign-off run (``model.lib`` in each corner's folder of the model b
 Planted fault
 -------------
 
-``tests/faults/rb_length_slip.patch`` writes Rb of the shaper 1567 um long instead of 567 um. The fit
-follows the faulty shaper, so the model still matches the transistors (peak_error_pct 0.15 to 0.39 %), and
-only its own peaking shows the fault: 73.75 ns at tt, 80.25 ns at ss_cold and 66.25 ns at ff_hot, against
-the 60 ns of model_peaking (the transistors peak 0.5 to 1 ns later). These figures are from the faults of
-the sign-off run above, which caught the fault by model_peaking.
+``tests/faults/rb_length_slip.patch`` writes Rb of the shaper 80.1 um long instead of 30.1 um. The fit
+follows the faulty shaper, so the model still matches the transistors (peak_error_pct 0.10 to 0.15 %), and
+only its own peaking shows the fault: 72.25 ns at tt, 82.25 ns at ss_cold and 62.25 ns at ff_hot, against
+the 60 ns of model_peaking (the transistors peak 1 to 1.5 ns later). These figures are from the model bench
+on a copy of the blocks with the slip applied (2026-12-22). A slip to 130.1 um made the shaper's response
+fit no two real poles at tt, so the bench exited with an error there, which catches nothing.
 
 Pile-up
 -------
@@ -279,12 +280,11 @@ same script on triangles of known height and tail, where the errors, walks and m
 on runs that are missing or too short, which must fail. The record's tables are read by
 ``model/tables.tcl``, which ``tests/train.tcl`` tests.
 
-In the run of 2026-12-21 on the core with the 1.2 um sink, every peak of the model lay within 0.056 % of the superposition of its own
-single-bunch response (rms 0.006 %), and the baseline walked by up to 15.9 mV before a bunch (rms 9.0 mV).
-The largest errors are those of the smallest charges, whose peak is mostly the tail of the bunches before.
-The ten bunches on transistors agreed with the model within 0.80 % in peak and 1.2 mV in baseline walk.
-The run took 40 s on transistors and 152 s for the model (wall time, one thread), beside other jobs on the
-shared machine.
+In the run of 2026-12-22 on commit 647f0be, every peak of the model lay within 0.058 % of the superposition
+of its own single-bunch response (rms 0.006 %), and the baseline walked by up to 16.2 mV before a bunch (rms
+9.1 mV). The largest errors are those of the smallest charges, whose peak is mostly the tail of the bunches
+before. The ten bunches on transistors agreed with the model within 0.95 % in peak and 1.0 mV in baseline
+walk. The run took 25 s on transistors and 69 s for the model (wall time, one thread).
 
 Limits
 ------
@@ -298,4 +298,4 @@ Limits
 - Wake-up is one time constant of the bias. The baseline steps, the precharge and the charge injection at
   RESET's release are not modelled, and PRECHARGE has no port.
 - Noise and mismatch are not modelled. The baseline is the low-gain one at both gains.
-- The model peaks 0.5 ns earlier than the transistors and 0.34 to 0.35 % lower at every corner.
+- The model peaks 0.5 to 1 ns earlier than the transistors and 0.24 to 0.63 % higher at every corner.

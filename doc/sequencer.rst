@@ -155,9 +155,8 @@ The checks are measured in the deck's control block and each is logged as ``chec
 The bridges delay every output by about 2.7 ns after its clock edge, so a count reads 0.108 above its
 whole number.
 
-Results of ``signoff sim signoff/arbpulse.toml sequencer --samples 0 -j 1 --schematic`` of 2026-12-21, on
-the model fitted at tt to the schematics of every block (the drawn core does not yet carry the core's
-start-up changes):
+Results of the sequencer bench in the sign-off run of 2026-12-22 (``make -j2 check`` on commit 647f0be), on
+the model fitted at tt to the blocks with the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -169,11 +168,11 @@ start-up changes):
      - 1.108, 16.108, 20.108, 28.108 and 40.108 (16.104 in wake 1; wake 2: 1.108, 16.108, 20.108,
        28.108)
    * - baseline at READY, wakes 1, 3, 4
-     - 0.005, 0.005 and 0.006 mV
+     - 0.005, 0.005 and 0.071 mV
    * - gain at READY, wakes 1, 3, 4
-     - below 0.001 %
-   * - settled charge height, physics and test
-     - 129.2 and 129.1 mV
+     - 0.015 % at most
+   * - settled charge height, physics (wake 1) and test (wake 4)
+     - 127.5 and 123.9 mV
    * - wake 2: READY, and the outputs after the drop
      - READY stays at 0, ENABLE, PRECHARGE, RESET and HOLD at their sleep levels 17.7 ns after WAKE falls
    * - ``failures``
