@@ -470,6 +470,12 @@ Measurement faults in the benches
   fault read as a crash and not as a gain miss. The single and double 6 pC runs now last 700 ns.
 - Device quantities saved before a ``reset`` are gone after it. The start-up bench saves the output
   currents after each reset.
+- With the core's 88 sink fingers the power bench's run at ss_cold stopped at 11.9 us with a time step too
+  small at the supply rail, when MODE fell during sleep. The bench now integrates with Gear's method; a 5 ns
+  step limit also ran through, and both gave the same figures to four digits at every corner.
+- The planted fault rb_length_slip first wrote Rb 130.1 um long for 30.1 um. The shaper's response then
+  fitted no two real poles at tt, the model bench exited with an error, and the fault caught nothing in
+  the sign-off run of 2026-12-22. The slip is now 80.1 um, which the fit follows.
 
 Flow of the wake sequencer
 --------------------------
