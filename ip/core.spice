@@ -17,7 +17,8 @@ xincasc1 fold pcin inputdrain AVDD sg13_hv_pmos w=10u l=0.45u ng=1 m=100 as=3.4p
 xincasc2 fold pcin inputdrain AVDD sg13_hv_pmos w=10u l=0.45u ng=1 m=100 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * folding sink
-* 88 units at 4.6 mA
+* 88 units at 4.6 mA: the input's current, and with it the test-mode rise on large pads, sets the slow end of
+* the peaking window
 * 1.2 um: at 0.45 um the sink's output resistance held the fold node, and the open-loop gain, to 77.5 dB at ff_hot
 xsink fold nsink sinksrc AVSS sg13_hv_nmos w=22u l=1.2u ng=1 m=88 as=7.48p ad=7.48p ps=44.68u pd=44.68u
 * 164 ohm, 1/46 of a reference pair's resistor: sink noise near 4kT/R
