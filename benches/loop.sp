@@ -30,12 +30,14 @@ iprobe_buffer 0 fbk dc 0 ac 0
 
 .control
 setplot const
-compose case_loop values 0 0 0 0 1 1 1 2
-compose case_physics values 0 1 0 1 1 1 1 1
-compose case_high values 0 0 0 0 0 1 0 0
-compose case_reset values 0 0 1 1 0 0 1 0
+* cases 4 to 7 run the shaper's loop at both gains with RESET open and then closed, as it runs from ENABLE
+* to clock 20 of every wake-up; shaper_pm_deg is printed for each, so the row judges the worst of the four
+compose case_loop values 0 0 0 0 1 1 1 1 2
+compose case_physics values 0 1 0 1 1 1 1 1 1
+compose case_high values 0 0 0 0 0 1 0 1 0
+compose case_reset values 0 0 1 1 0 0 1 1 0
 let case = 0
-while case < 8
+while case < 9
   let level = case_physics[case]*$logic_high
   alter vmode dc = $&level
   let level = case_high[case]*$logic_high
@@ -100,17 +102,15 @@ while case < 8
     let preamp_reset_physics_pm_deg = margin
     print preamp_reset_physics_pm_deg
   end
-  if case > 3
-    if case < 6
-      let shaper_pm_deg = margin
-      print shaper_pm_deg
+  if loop = 1
+    let shaper_pm_deg = margin
+    print shaper_pm_deg
+    if case > 5
+      let shaper_reset_pm_deg = margin
+      print shaper_reset_pm_deg
     end
   end
-  if case = 6
-    let shaper_reset_pm_deg = margin
-    print shaper_reset_pm_deg
-  end
-  if case = 7
+  if case = 8
     let buffer_pm_deg = margin
     print buffer_pm_deg
   end

@@ -6,7 +6,10 @@
 * expect preamp_reset_physics_pm_deg 99.47 0.3
 * expect shaper_pm_deg 84.43 0.3
 * expect shaper_pm_deg 76.32 0.3
-* expect shaper_reset_pm_deg 84.43 0.3
+* expect shaper_pm_deg 72.92 0.3
+* expect shaper_pm_deg 60.04 0.3
+* expect shaper_reset_pm_deg 72.92 0.3
+* expect shaper_reset_pm_deg 60.04 0.3
 * expect buffer_pm_deg 66.58 0.3
 .include standin_crrc.spice
 .include ../../benches/loop.sp

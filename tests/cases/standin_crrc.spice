@@ -143,7 +143,8 @@ rcore_upper core_out FB 9k
 rcore_lower FB 0 1k
 
 rshaper_input VG 0 1k
-bshaper_first 0 shaper_first i = v(VG)*(v(GAIN) > v(DVDD)/2 ? 2m : 1m)
+* closing RESET raises the shaper's loop gain 2.5 times, so a case that leaves RESET open reads other margins
+bshaper_first 0 shaper_first i = v(VG)*(v(GAIN) > v(DVDD)/2 ? 2m : 1m)*(v(RESET) > v(DVDD)/2 ? 2.5 : 1)
 rshaper_first shaper_first 0 300k
 cshaper_first shaper_first 0 5.3051648p
 gshaper_second 0 shaper_second shaper_first 0 1m
