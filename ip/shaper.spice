@@ -44,8 +44,19 @@ xpcas_mirror pcas IBIAS AVSS AVSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p p
 xpcas_diode pcas pcas AVDD AVDD sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * about 3/gm of xsink, a left-half-plane zero near the second pole
 xcomp_r second comp AVSS rppd w=1u l=3u
-* 0.42 pf, 50 degrees at ff_hot with reset closed
+* 0.42 pf: with RESET open the loop's feedback factor is at most about 0.3, and the crossover 160 MHz at ff_hot
+* with 86 degrees or more, fast enough that the pulse keeps its peaking
 xcomp_c comp shaped cap_cmim w=16.7u l=16.7u
+* With RESET closed the feedback is the reset switch and the factor nears 0.9, which put the crossover at 610 MHz
+* near the second pole, 41.5 degrees at ff_hot at high gain with xcomp_c alone. A second miller capacitor is
+* switched in with RESET, so the reset loop is compensated for its own factor and the pulse path keeps its speed.
+* 0.3 pf: 61 degrees or more with RESET closed at both gains, at every corner and crossing
+xcomp_reset_c comp comp_reset cap_cmim w=14.1u l=14.1u
+* The switch sits on the output side, so its channel charge at release goes into the driven output, and the
+* plate left floating faces comp, which barely moves, and stays between the rails. 8 um a side: 3 degrees more
+* than 4 um, whose resistance added to xcomp_r's.
+xcomp_reset_n comp_reset RST shaped AVSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcomp_reset_p comp_reset RST_B shaped AVDD sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * input resistor
 xri PZ SUM AVSS rppd w=1u l={ri_length}
