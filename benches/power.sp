@@ -33,12 +33,13 @@ xdrive_hold hold hold_in dvdd_drive 0 sg13g2_buf_1
 vavss avss 0 0
 
 * Gear integration: with the trapezoidal rule the run at ss_cold stopped with a time step too small when
-* MODE switched in sleep.
+* MODE switched in sleep. The largest step is 5 ns: with 10 ns the run at ss_cold stopped the same way when
+* RESET opened in the third wake-up, once the shaper's reset Miller capacitor was switched there.
 .options method=gear
 
 .control
 save v(ready) v(avdd) v(dvdd) i(vavdd) i(vlogic) i(vavss)
-tran 2n 23.8u 0 10n
+tran 2n 23.8u 0 5n
 foreach cycle 0 1 2 3
   let start = 0.11u + $cycle*6u
   let stop = start + 2u
